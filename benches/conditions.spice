@@ -1,0 +1,41 @@
+* lo and signal frequencies
+.param flo=942.5e6
+.param f2lo=1.885e9
+.param foffset=20e6
+.param fwanted=1e6
+.param fsupply=10e6
+
+* source edges and the lo release of kislo_rx benches
+.param edge=50e-12
+.param tlo=20e-9
+
+* port levels as source emf, twice the matched port voltage
+.param emf_wanted=2e-3
+.param emf_20dbm=63.246e-3
+.param emf_17dbm=89.337e-3
+.param ripple=10e-3
+
+* conversion: three runs, read over two 20 MHz periods
+.param conv_stop=0.5e-6
+.param conv_from=0.4e-6
+
+* blocker: -20 dBm from blk_on20, -17 dBm from blk_on17, each read over the last 100 ns before the next step
+* a step moves the gain by a few percent, so 250 ns of the 80 ns pole leaves well under 0.01 dB
+.param blk_on20=0.45e-6
+.param blk_on17=0.7e-6
+.param blk_stop=0.95e-6
+.param blk_read=100e-9
+
+* supply
+.param sup_stop=0.45e-6
+.param sup_from=0.25e-6
+
+* powerdown
+.param pd_stop=0.2e-6
+.param pd_from=0.1e-6
+
+* wakeup: en at wake_en, tone read over the last microsecond
+.param wake_en=0.2e-6
+.param wake_stop=4.3e-6
+.param wake_read=1e-6
+.param fref=26e6

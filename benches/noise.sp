@@ -1,0 +1,51 @@
+kislo noise figure estimate from .noise
+.include conditions.spice
+.include ../spice/kislo_rx.spice
+.csparam flo_point={flo}
+.csparam fwanted_point={fwanted}
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* bias
+iiref vbench iref 20u
+riref vbench iref 1meg
+xbias iref vdd vcmo ib_lnta ib_tia_i ib_tia_q vdd 0 bias
+
+* lnta into the mixer's in-band impedance
+* the 110 ohm load stands for the commutated tia input, whose noise is counted below, so it is noiseless here
+vrf rf_src 0 dc 0 ac 1
+rsrc rf_src rf_in 50
+xcdc rf_in lg_in cap_cmim w={cdc_side} l={cdc_side} m=1
+xlg lg_in gate coil l={coil_lg} q=10 f=942.5e6
+xls source 0 coil l={coil_ls} q=10 f=942.5e6
+xlnta gate source drain ib_lnta vdd vdd 0 lnta
+xld vdd drain coil l={coil_ld} q=10 f=942.5e6
+xcac mixer drain cap_cmim w={cac_side} l={cac_side} m={cac_units}
+rmixer mixer 0 110 noisy=0
+
+* tias behind the baseband poles, driven by the mixer as a floating current
+iin bb180 bb0 dc 0 ac 1
+xbb bb0 bb90 bb180 bb270 ti0 ti90 ti180 ti270 0 bbfilter
+xtia_i ti0 ti180 bb_ip bb_in vcmo ib_tia_i vdd vdd 0 tia
+xtia_q ti90 ti270 bb_qp bb_qn vcmo ib_tia_q vdd vdd 0 tia
+cip bb_ip 0 1p
+cin bb_in 0 1p
+cqp bb_qp 0 1p
+cqn bb_qn 0 1p
+ri bb_ip bb_in 20k
+rq bb_qp bb_qn 20k
+
+.control
+set wr_vecnames
+set wr_singlescale
+noise v(mixer) vrf lin 1 $&flo_point $&flo_point
+setplot noise1
+wrdata lnta_noise.txt onoise_spectrum inoise_spectrum
+destroy all
+noise v(bb_ip, bb_in) iin lin 1 $&fwanted_point $&fwanted_point
+setplot noise3
+wrdata tia_noise.txt onoise_spectrum inoise_spectrum
+.endc
+.end

@@ -1,0 +1,20 @@
+# bench conditions, read from the include that the decks use
+
+set conditions_path [file join [file dirname [file normalize [info script]]] .. conditions.spice]
+
+proc bench_conditions {} {
+    set path $::conditions_path
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "conditions.spice: $name = $value is not a plain number"
+            }
+            dict set found $name $value
+        }
+    }
+    return $found
+}

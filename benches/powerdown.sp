@@ -1,0 +1,68 @@
+kislo power-down current with the lo and reference clock running
+.include conditions.spice
+.include ../spice/kislo.spice
+.csparam pd_stop={pd_stop}
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* 2xlo as a sine, squared by the kit buffers; reference clock and enable through kit buffers
+vlo lo_clk 0 sin({vdd/2} {vdd/2} {f2lo})
+vlob lo_clkb 0 sin({vdd/2} {-vdd/2} {f2lo})
+xlodrv lo2x_p lo_clk vbench 0 sg13g2_buf_8
+xlodrvb lo2x_n lo_clkb vbench 0 sg13g2_buf_8
+vref ref_clk 0 pulse(0 {vdd} 0 {4*edge} {4*edge} {0.5/fref-4*edge} {1/fref})
+xrefdrv refclk ref_clk vbench 0 sg13g2_buf_2
+ven en_src 0 0
+xendrv en en_src vbench 0 sg13g2_buf_2
+
+* reference current
+iiref vbench iref 20u
+riref vbench iref 1meg
+
+rsrc rf_in 0 50
+
+xdut rf_in lo2x_p lo2x_n refclk en iref bb_ip bb_in bb_qp bb_qn ready vdd 0 kislo
+
+* output loads
+cip bb_ip 0 1p
+cin bb_in 0 1p
+cqp bb_qp 0 1p
+cqn bb_qn 0 1p
+ri bb_ip bb_in 20k
+rq bb_qp bb_qn 20k
+
+* each block again on a supply of its own, in the same power-down state, for its share
+vdd_bias vdd_bias 0 {vdd}
+vdd_lnta vdd_lnta 0 {vdd}
+vdd_lo vdd_lo 0 {vdd}
+vdd_tia vdd_tia 0 {vdd}
+iiref_alone vbench iref_alone 20u
+riref_alone vbench iref_alone 1meg
+xbias_alone iref_alone 0 vcmo_alone ib_lnta_alone ib_i_alone ib_q_alone vdd_bias 0 bias
+xlg_alone 0 gate_alone coil l={coil_lg} q=10 f=942.5e6
+xls_alone source_alone 0 coil l={coil_ls} q=10 f=942.5e6
+xld_alone vdd_lnta drain_alone coil l={coil_ld} q=10 f=942.5e6
+xlnta_alone gate_alone source_alone drain_alone ib_lnta_alone 0 vdd_lnta 0 lnta
+xcac_alone rf_alone drain_alone cap_cmim w={cac_side} l={cac_side} m={cac_units}
+xlo_alone lo2x_p lo2x_n 0 0 rf_alone bb0_alone bb90_alone bb180_alone bb270_alone vdd_lo 0 lo_core
+xbb_alone bb0_alone bb90_alone bb180_alone bb270_alone ti0_alone ti90_alone ti180_alone ti270_alone 0 bbfilter
+xtia_i_alone ti0_alone ti180_alone ip_alone in_alone vcmo_alone ib_i_alone 0 vdd_tia 0 tia
+xtia_q_alone ti90_alone ti270_alone qp_alone qn_alone vcmo_alone ib_q_alone 0 vdd_tia 0 tia
+
+.save i(vdd) i(vdd_bias) i(vdd_lnta) i(vdd_lo) i(vdd_tia)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 50p $&pd_stop 0 50p
+let total = -i(vdd)
+let bias = -i(vdd_bias)
+let lnta = -i(vdd_lnta)
+let lo_core = -i(vdd_lo)
+let tias = -i(vdd_tia)
+wrdata powerdown.txt total bias lnta lo_core tias
+rusage time
+.endc
+.end

@@ -1,0 +1,62 @@
+kislo wake-up from power-down with a -20 dBm blocker
+.include conditions.spice
+.include ../spice/kislo.spice
+.csparam wake_stop={wake_stop}
+
+* supplies
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* 2xlo as a sine, squared by the kit buffers; reference clock and enable through kit buffers
+vlo lo_clk 0 sin({vdd/2} {vdd/2} {f2lo})
+vlob lo_clkb 0 sin({vdd/2} {-vdd/2} {f2lo})
+xlodrv lo2x_p lo_clk vbench 0 sg13g2_buf_8
+xlodrvb lo2x_n lo_clkb vbench 0 sg13g2_buf_8
+vref ref_clk 0 pulse(0 {vdd} 0 {4*edge} {4*edge} {0.5/fref-4*edge} {1/fref})
+xrefdrv refclk ref_clk vbench 0 sg13g2_buf_2
+ven en_src 0 pulse(0 {vdd} {wake_en} {4*edge} {4*edge} 1 2)
+xendrv en en_src vbench 0 sg13g2_buf_2
+
+* reference current
+iiref vbench iref 20u
+riref vbench iref 1meg
+
+* wanted tone 1 MHz above the lo, blocker on from the start
+vwanted rf_a 0 sin(0 {emf_wanted} {flo+fwanted})
+vblock rf_src rf_a sin(0 {emf_20dbm} {flo+foffset})
+rsrc rf_src rf_in 50
+
+xdut rf_in lo2x_p lo2x_n refclk en iref bb_ip bb_in bb_qp bb_qn ready vdd 0 kislo
+
+* output loads
+cip bb_ip 0 1p
+cin bb_in 0 1p
+cqp bb_qp 0 1p
+cqn bb_qn 0 1p
+ri bb_ip bb_in 20k
+rq bb_qp bb_qn 20k
+
+.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(en) v(xdut.lo_en)
+.save v(xdut.xrx.ti0) v(xdut.xrx.ti90) v(xdut.xrx.ti180) v(xdut.xrx.ti270)
+.save v(xdut.xrx.rf) v(xdut.xrx.drain) v(xdut.xrx.vcmo) v(xdut.xrx.gate)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 50p $&wake_stop 0 50p
+let out_i = v(bb_ip) - v(bb_in)
+let out_q = v(bb_qp) - v(bb_qn)
+let cm_out_i = (v(bb_ip) + v(bb_in)) / 2
+let cm_out_q = (v(bb_qp) + v(bb_qn)) / 2
+let cm_in_i = (v(xdut.xrx.ti0) + v(xdut.xrx.ti180)) / 2
+let cm_in_q = (v(xdut.xrx.ti90) + v(xdut.xrx.ti270)) / 2
+let rf = v(xdut.xrx.rf)
+let vcmo = v(xdut.xrx.vcmo)
+let lnta_gate = v(xdut.xrx.gate)
+let drain = v(xdut.xrx.drain)
+let enable = v(en)
+let lo_enable = v(xdut.lo_en)
+wrdata wakeup.txt out_i out_q cm_out_i cm_out_q cm_in_i cm_in_q rf vcmo lnta_gate drain enable lo_enable
+rusage time
+.endc
+.end
