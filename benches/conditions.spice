@@ -30,9 +30,9 @@
 .param sup_stop=0.45e-6
 .param sup_from=0.25e-6
 
-* powerdown
-.param pd_stop=0.2e-6
-.param pd_from=0.1e-6
+* powerdown: read over two refclk periods
+.param pd_from=40e-9
+.param pd_stop=116.92e-9
 
 * wakeup: en at wake_en, tone read over the last microsecond
 .param wake_en=0.2e-6

@@ -43,9 +43,10 @@ set wr_singlescale
 noise v(mixer) vrf lin 1 $&flo_point $&flo_point
 setplot noise1
 wrdata lnta_noise.txt onoise_spectrum inoise_spectrum
+* plots are numbered afresh once destroyed
 destroy all
 noise v(bb_ip, bb_in) iin lin 1 $&fwanted_point $&fwanted_point
-setplot noise3
+setplot noise1
 wrdata tia_noise.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -116,11 +116,12 @@ test supply-1.1 {worse channel, in both orders} -body {
 
 # powerdown currents
 test powerdown-1.1 {mean currents in microamps} -body {
-    global pd_stop
+    global pd_stop fref pi
     set folder [fresh_folder powerdown_a]
     set rows {}
-    foreach t [bench_times $pd_stop 0 1e-9 1e-9] {
-        lappend rows [list $t 4.2e-6 0.1e-6 0.3e-6 [expr {1.5e-6 + 0.5e-6 * sin(2 * 3.14159 * 100e6 * $t)}] 0.2e-6]
+    # a refclk-rate ripple averages out over the two-period window
+    foreach t [bench_times $pd_stop 0 0.2e-9 0.2e-9] {
+        lappend rows [list $t 4.2e-6 0.1e-6 0.3e-6 [expr {1.5e-6 + 0.5e-6 * sin(2 * $pi * $fref * $t)}] 0.2e-6]
     }
     write_waves [file join $folder powerdown.txt] {time total bias lnta lo_core tias} $rows
     lassign [run_post powerdown $folder] status figures

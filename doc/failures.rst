@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry is a failure met while building the receive front end, with its
+cause and the fix that the design or its benches now carry.
+
+Sequencer clocked twice a period in d_cosim
+-------------------------------------------
+
+The sequencer released the LO after 1.03 us instead of about 2 us when it ran
+inside ngspice. The input bridge had a low and a high threshold (0.3 and 0.7 of
+vdd), and between them it passed an unknown level, so every refclk edge reached
+Icarus as 0 to x and then x to 1, two rising edges. Both bridge thresholds are
+now at vdd/2, and the release comes 52 counts after the synchroniser, as in the
+stand-alone Icarus run.
+
+Phased SIN source offset before its delay
+-----------------------------------------
+
+A second blocker source, started at 0.9 us with a phase chosen to continue the
+first, put a constant of its amplitude times the sine of that phase on the
+port from t = 0, because ngspice holds a delayed SIN source at that value
+until its delay. The blocker bench now drives one behavioural bench source
+whose blocker part is an envelope from a PWL source times a continuous sine.
+
+Icarus wrote no sequencer image
+-------------------------------
+
+Compiling the sequencer with the kit's cell models gave only "sorry: ifnone
+with an edge-sensitive path" messages and no output file. The build passes
+-gno-specify, since the sequencer's d_cosim run needs no cell timing.
+
+Chain transients slower than planned
+------------------------------------
+
+The first chain netlist took 0.68 CPU-seconds per simulated nanosecond with the
+2xLO from pulse sources, about 11 CPU-minutes per simulated microsecond against
+the 6 that the plan assumed. Device evaluation took 91% of the time. Every
+corner of a pulse source is a breakpoint, so the 2xLO forced 72 time points per
+nanosecond. The benches now feed the kit buffers a 2xLO sine, which the
+buffers square up, and the time points fell to 38 per nanosecond (0.45
+CPU-seconds per nanosecond). The conversion bench also runs three tone phases
+instead of two pairs, and the blocker and supply benches were shortened to the
+settling that their read windows need.
