@@ -20,15 +20,15 @@
 .param conv_from=0.4e-6
 
 * blocker: -20 dBm from blk_on20, -17 dBm from blk_on17, each read over the last 100 ns before the next step
-* a step moves the gain by a few percent, so 250 ns of the 80 ns pole leaves well under 0.01 dB
+* a blocker step starts a gain transient of about 1 dB that takes longer than 250 ns to settle
 .param blk_on20=0.45e-6
-.param blk_on17=0.7e-6
-.param blk_stop=0.95e-6
+.param blk_on17=0.9e-6
+.param blk_stop=1.35e-6
 .param blk_read=100e-9
 
-* supply
-.param sup_stop=0.45e-6
-.param sup_from=0.25e-6
+* supply: the output offset still settles after 0.4 us, so the read starts at 0.6 us
+.param sup_stop=0.8e-6
+.param sup_from=0.6e-6
 
 * powerdown: read over two refclk periods
 .param pd_from=40e-9

@@ -114,15 +114,23 @@ proc measure::peak {times values from to} {
 # Least-squares fit of a constant and one sine at each frequency over [from, to],
 # weighted by sample spacing so that uneven time steps do not bias it.
 # Returns a dict: dc, and for each frequency f a list {in-phase quadrature} with
-# v = in-phase * cos(2 pi f t) + quadrature * sin(2 pi f t).
-proc measure::sine_fit {times values frequencies from to} {
+# v = in-phase * cos(2 pi f t) + quadrature * sin(2 pi f t). With drift set, a
+# straight line through the window's centre is fitted too (key drift, in per
+# second), so that a level still settling does not leak into the sines; dc is
+# then the level at the centre.
+proc measure::sine_fit {times values frequencies from to {drift 0}} {
     lassign [window $times $values $from $to] inside kept weights
     set pi 3.14159265358979323846
-    set size [expr {1 + 2 * [llength $frequencies]}]
+    set centre [expr {0.5 * ($from + $to)}]
+    set extra [expr {$drift ? 1 : 0}]
+    set size [expr {1 + $extra + 2 * [llength $frequencies]}]
     set gram [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
     foreach t $inside v $kept w $weights {
         set basis [list 1.0]
+        if {$drift} {
+            lappend basis [expr {$t - $centre}]
+        }
         foreach f $frequencies {
             set angle [expr {2.0 * $pi * $f * $t}]
             lappend basis [expr {cos($angle)}] [expr {sin($angle)}]
@@ -143,6 +151,10 @@ proc measure::sine_fit {times values frequencies from to} {
     set solution [solve $gram $right]
     set result [dict create dc [lindex $solution 0]]
     set index 1
+    if {$drift} {
+        dict set result drift [lindex $solution 1]
+        incr index
+    }
     foreach f $frequencies {
         dict set result $f [lrange $solution $index [expr {$index + 1}]]
         incr index 2

@@ -78,6 +78,21 @@ test sine_fit-1.3 {uneven time steps} -body {
     near [measure::amplitude [dict get [measure::sine_fit $times $values 20e6 0 2e-7] 20e6]] 0.1 1e-4
 } -result 1
 
+test sine_fit-1.5 {a drifting level leaks into a plain fit but not into one with drift} -body {
+    # 6 mV/us of drift under a 0.1 mV tone at 10 MHz, over two periods
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {0.6e-6 + 0.2e-6 * $k / 2000.0}]
+        lappend times $t
+        lappend values [expr {-3e-3 + 6000.0 * ($t - 0.7e-6) + 1e-4 * sin(2 * 3.14159265358979 * 10e6 * $t)}]
+    }
+    set plain [lindex [dict get [measure::sine_fit $times $values 10e6 0.6e-6 0.8e-6] 10e6] 1]
+    set fit [measure::sine_fit $times $values 10e6 0.6e-6 0.8e-6 1]
+    list [expr {abs($plain - 1e-4) > 5e-5}] [near [lindex [dict get $fit 10e6] 1] 1e-4 1e-7] \
+        [near [dict get $fit drift] 6000.0 1.0] [near [dict get $fit dc] -3e-3 1e-7]
+} -result {1 1 1 1}
+
 test sine_fit-1.4 {a frequency the window cannot resolve fails} -body {
     lassign [two_tones 1e-6 2000 0 {1e6 0.5 0.0} {3e6 0 0}] times values
     measure::sine_fit $times $values {1e6 1e6} 0 1e-6

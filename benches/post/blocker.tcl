@@ -17,8 +17,8 @@ foreach turn {0 180} {
     foreach channel {out_i out_q} {
         set values [measure::column $waves($turn) $channel]
         foreach {from to} $windows {
-            # the blocker's 20 MHz beat is fitted out of the settled level
-            lappend fit($turn,$channel) [measure::sine_fit $time($turn) $values $foffset $from $to]
+            # the blocker's 20 MHz beat and any drift are fitted out of the level
+            lappend fit($turn,$channel) [measure::sine_fit $time($turn) $values $foffset $from $to 1]
         }
     }
 }
