@@ -28,8 +28,9 @@ vloen lo_en 0 pulse(0 {vdd} {tlo} {edge} {edge} 1 2)
 .param ramp=10e-9
 venvelope envelope 0 pwl(0 0 {blk_on20} 0 {blk_on20+ramp} {emf_20dbm} {blk_on17} {emf_20dbm} {blk_on17+ramp} {emf_17dbm})
 renvelope envelope 0 1meg
+* ngspice puts each braced parameter of a behavioural source in alone, so sums are bracketed outside the braces
 brf rf_src 0 v = {emf_wanted} * sin(2 * pi * {flo} * time + {phase} * pi / 180)
-+ + v(envelope) * sin(2 * pi * {flo + foffset} * time)
++ + v(envelope) * sin(2 * pi * ({flo} + {foffset}) * time)
 rsrc rf_src rf_in 50
 
 xrx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd 0 kislo_rx

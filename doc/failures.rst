@@ -42,3 +42,32 @@ buffers square up, and the time points fell to 38 per nanosecond (0.45
 CPU-seconds per nanosecond). The conversion bench also runs three tone phases
 instead of two pairs, and the blocker and supply benches were shortened to the
 settling that their read windows need.
+
+Supply tone read while the offset settled
+-----------------------------------------
+
+A supply bench cut to 0.45 us, with a 10 MHz fit over 0.25 to 0.45 us, gave
+-19.6 dB on I with no mismatch at all. The output offset was still moving by
+about 1.2 mV in that window after the LO release, and a ramp over two whole
+periods of the fit projects onto its sine term with an amplitude of 2k/omega,
+0.19 mV here. The bench is back at the plan's 0.8 us with the read over 0.6 to
+0.8 us, and the fit carries a drift term.
+
+Blocker steps read before they settled
+--------------------------------------
+
+With 250 ns between blocker steps the pair-difference gain still swung by about
+1 dB when it was read, so the compression figure of 0.86 dB at -20 dBm was not
+a settled one. A blocker step starts a gain transient of that size that lasts
+longer than the 80 ns pole suggests. The steps are now 450 ns apart and the fits
+of each read window carry a drift term.
+
+Blocker at 3.2 MHz instead of 962.5 MHz
+---------------------------------------
+
+The first blocker runs showed a gain that swung by about 1 dB at 3 MHz and no
+blocker at the LNTA drain. In a behavioural source ngspice puts each braced
+parameter in on its own, so ``sin(2 * pi * {flo + foffset} * time)`` became
+``2 pi (9.425e8) + (2e7) time``, a 63 mV tone at 3.2 MHz. The sum is now
+bracketed outside the braces, and the blocker post-processing stops a run whose
+drain shows no more blocker in the -20 dBm window than before it.

@@ -90,6 +90,24 @@ test blocker-1.1 {compression at each level and the drain swing} -body {
         [format %.1f [dict get $figures drain_swing_mv]]
 } -result {ok 1 1 12.0}
 
+test blocker-1.3 {a blocker that never reached the drain fails the run} -body {
+    global flo foffset blk_on20 blk_stop tlo emf_wanted pi
+    set folder [blocker_folder blocker_c {54.0 50.0 40.0}]
+    foreach turn {0 180} {
+        set path [file join $folder blocker_$turn.txt]
+        set rows {}
+        set channel [open $path r]
+        gets $channel
+        while {[gets $channel line] >= 0} {
+            set row [regexp -all -inline {\S+} $line]
+            lappend rows [lreplace $row 3 3 1.2]
+        }
+        close $channel
+        write_waves $path {time out_i out_q drain gate0} $rows
+    }
+    lindex [run_post blocker $folder] 0
+} -result error
+
 test blocker-1.2 {gain expansion prints as negative compression} -body {
     lassign [run_post blocker [blocker_folder blocker_b {50.0 54.0 50.0}]] status figures
     expr {[dict get $figures compression_db] < 0}

@@ -32,9 +32,16 @@ foreach index {0 1 2} {
     lappend gains [measure::db [measure::channel_gain $i $q $port]]
 }
 
-# lnta drain swing at the blocker frequency, -20 dBm window
+# lnta drain swing at the blocker frequency, -20 dBm window, against the
+# window without a blocker; a blocker that never reached the drain voids the run
+lassign [lrange $windows 0 1] from to
+set quiet [measure::sine_fit $time(0) [measure::column $waves(0) drain] [list $flo $blocker] $from $to]
 lassign [lrange $windows 2 3] from to
 set drain [measure::sine_fit $time(0) [measure::column $waves(0) drain] [list $flo $blocker] $from $to]
+if {[measure::amplitude [dict get $drain $blocker]] < 10 * [measure::amplitude [dict get $quiet $blocker]]} {
+    puts stderr "no blocker at the lnta drain: [measure::amplitude [dict get $drain $blocker]] V at [expr {$blocker / 1e6}] MHz"
+    exit 1
+}
 
 measure::figure gain_db [lindex $gains 0]
 measure::figure compression_db [expr {[lindex $gains 0] - [lindex $gains 1]}]
