@@ -59,6 +59,6 @@ foreach turn 0 180
   wrdata blocker_{$turn}.txt out_i out_q drain gate0
   destroy all
 end
-rusage time
+rusage
 .endc
 .end

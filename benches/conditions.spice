@@ -34,8 +34,8 @@
 .param pd_from=40e-9
 .param pd_stop=116.92e-9
 
-* wakeup: en at wake_en, tone read over the last microsecond
-.param wake_en=0.2e-6
-.param wake_stop=4.3e-6
+* wakeup: en at wake_en, the lo released about 2.07 us later, tone read over the last microsecond
+.param wake_en=50e-9
+.param wake_stop=3.6e-6
 .param wake_read=1e-6
 .param fref=26e6

@@ -57,6 +57,6 @@ foreach turn 0 180 90
   wrdata conversion_{$turn}.txt out_i out_q port_v port_i gate0 supply_i
   destroy all
 end
-rusage time
+rusage
 .endc
 .end

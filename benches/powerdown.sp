@@ -63,6 +63,6 @@ let lnta = -i(vdd_lnta)
 let lo_core = -i(vdd_lo)
 let tias = -i(vdd_tia)
 wrdata powerdown.txt total bias lnta lo_core tias
-rusage time
+rusage
 .endc
 .end

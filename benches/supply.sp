@@ -3,6 +3,9 @@ kislo differential output for a 10 MHz supply tone
 .include ../spice/kislo_rx.spice
 .csparam sup_stop={sup_stop}
 
+* the ripple is a tenth of a millivolt, below the offset wander that a loose trtol leaves
+.option trtol=7
+
 * supply with a 10 mV tone; the bench supply stays clean
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} {fsupply})
 vbench vbench 0 {vdd}
@@ -46,6 +49,6 @@ let out_i = v(bb_ip) - v(bb_in)
 let out_q = v(bb_qp) - v(bb_qn)
 let supply = v(vdd)
 wrdata supply.txt out_i out_q supply
-rusage time
+rusage
 .endc
 .end

@@ -57,6 +57,6 @@ let drain = v(xdut.xrx.drain)
 let enable = v(en)
 let lo_enable = v(xdut.lo_en)
 wrdata wakeup.txt out_i out_q cm_out_i cm_out_q cm_in_i cm_in_q rf vcmo lnta_gate drain enable lo_enable
-rusage time
+rusage
 .endc
 .end

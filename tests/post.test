@@ -177,10 +177,11 @@ proc wakeup_folder {name tau bump_at gain_i gain_q} {
 }
 
 test wakeup-1.1 {settling from a known time constant, margin to the lo release, gains} -body {
+    global wake_en
     lassign [run_post wakeup [wakeup_folder wakeup_a 100e-9 10.0 54.0 45.0]] status figures
     set expected [expr {100e-3 * log(100.0)}]
     list $status [near [dict get $figures settle_us] $expected 0.01] \
-        [near [dict get $figures lo_margin_us] [expr {2.0 - $expected}] 0.01] \
+        [near [dict get $figures lo_margin_us] [expr {(2.2e-6 - $wake_en) * 1e6 - $expected}] 0.01] \
         [format %.2f [dict get $figures gain_db]] [format %.2f [dict get $figures drain_peak_v]]
 } -result [list ok 1 1 [format %.2f [expr {20 * log10(45.0)}]] 1.50]
 
