@@ -71,3 +71,26 @@ parameter in on its own, so ``sin(2 * pi * {flo + foffset} * time)`` became
 ``2 pi (9.425e8) + (2e7) time``, a 63 mV tone at 3.2 MHz. The sum is now
 bracketed outside the braces, and the blocker post-processing stops a run whose
 drain shows no more blocker in the -20 dBm window than before it.
+
+Trapezoidal integration wandered by millivolts
+----------------------------------------------
+
+With ngspice's default trapezoidal integration the baseband offsets of the
+supply bench wandered by 1 to 3 mV over hundreds of nanoseconds, and the 10 MHz
+supply figure read -36.6 dB at typical (-33 dB with trtol = 20). The same bench
+with gear and reltol = 1e-4 settled smoothly to -6.0 and -6.4 mV by 0.5 us and
+read -53.1 and -51.0 dB in every window from 0.3 us on, and gear at the default
+reltol read -48.0 and -52.4 dB with offsets within 0.3 mV of that. The
+trapezoidal rule rings on the sharp switch-gate edges and leaves a charge error
+at each one. The benches now run gear.
+
+Sequencer bridges slowed every step
+-----------------------------------
+
+A chain with the sequencer in d_cosim took 3.6 times the CPU time of the same
+chain without it, and a single idle adc_bridge on a static node cost 2.5 times,
+with about a third of all time points rejected, whatever the bridge's delay and
+thresholds. The first wake-up bench (4.3 us) did not finish in 45 CPU-minutes.
+The wake-up bench now starts en at 50 ns and ends at 3.6 us, which still reads
+one full period of the 1 MHz tone 0.48 us after the LO release, and it has a
+90-minute limit.
