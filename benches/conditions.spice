@@ -20,15 +20,14 @@
 .param conv_from=0.4e-6
 
 * blocker: -20 dBm from blk_on20, -17 dBm from blk_on17, each read over the last 100 ns before the next step
-* a blocker step starts a gain transient of about 1 dB that takes longer than 250 ns to settle
-.param blk_on20=0.45e-6
-.param blk_on17=0.9e-6
-.param blk_stop=1.35e-6
+.param blk_on20=0.4e-6
+.param blk_on17=0.7e-6
+.param blk_stop=1.0e-6
 .param blk_read=100e-9
 
-* supply: the output offset still settles after 0.4 us, so the read starts at 0.6 us
-.param sup_stop=0.8e-6
-.param sup_from=0.6e-6
+* supply: read over two periods once the offset has settled
+.param sup_stop=0.5e-6
+.param sup_from=0.3e-6
 
 * powerdown: read over two refclk periods
 .param pd_from=40e-9

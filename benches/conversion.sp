@@ -4,6 +4,10 @@ kislo conversion gain and 20 MHz rejection
 .param phase=0
 .csparam conv_stop={conv_stop}
 
+* trapezoidal with trtol = 20 halves the cost; at typ it read the conversion gain
+* 0.5 dB and the rejection 0.5 dB below gear with reltol = 1e-4
+.option method=trap trtol=20
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

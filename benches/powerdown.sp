@@ -3,6 +3,9 @@ kislo power-down current with the lo and reference clock running
 .include ../spice/kislo.spice
 .csparam pd_stop={pd_stop}
 
+* trapezoidal with trtol = 20 halves the cost; the currents are averages
+.option method=trap trtol=20
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

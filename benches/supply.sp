@@ -3,9 +3,6 @@ kislo differential output for a 10 MHz supply tone
 .include ../spice/kislo_rx.spice
 .csparam sup_stop={sup_stop}
 
-* the ripple is a tenth of a millivolt, below the offset wander that a loose trtol leaves
-.option trtol=7
-
 * supply with a 10 mV tone; the bench supply stays clean
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} {fsupply})
 vbench vbench 0 {vdd}

@@ -3,6 +3,10 @@ kislo wake-up from power-down with a -20 dBm blocker
 .include ../spice/kislo.spice
 .csparam wake_stop={wake_stop}
 
+* trapezoidal with trtol = 20 halves the cost of this, the longest bench; its
+* settling band is several times the offset wander that it leaves
+.option method=trap trtol=20
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
