@@ -8,7 +8,7 @@ CELLS := bias lnta lo_core bbfilter tia
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl function check tests signoff clean
+.PHONY: all netlists rtl function check tests signoff results clean
 
 all: netlists rtl function
 
@@ -43,3 +43,9 @@ signoff: netlists rtl
 
 clean:
 	rm -rf build spec
+
+# datasheet tables from the last sign-off run
+results:
+	@tclsh tools/results.tcl build/signoff/kislo/spec/values.csv signoff/kislo.limits.toml
+	@echo
+	@tclsh tools/bench_times.tcl build/signoff/kislo/spec

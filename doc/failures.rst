@@ -80,9 +80,16 @@ supply bench wandered by 1 to 3 mV over hundreds of nanoseconds, and the 10 MHz
 supply figure read -36.6 dB at typical (-33 dB with trtol = 20). The same bench
 with gear and reltol = 1e-4 settled smoothly to -6.0 and -6.4 mV by 0.5 us and
 read -53.1 and -51.0 dB in every window from 0.3 us on, and gear at the default
-reltol read -48.0 and -52.4 dB with offsets within 0.3 mV of that. The
-trapezoidal rule rings on the sharp switch-gate edges and leaves a charge error
-at each one. The benches now run gear.
+reltol read -48.0 and -52.4 dB with offsets within 0.3 mV of that, at 1.6
+times the cost of the trapezoidal rule. The trapezoidal rule rings on the sharp
+switch-gate edges and leaves a charge error at each one. The same error put
+the conversion gain at typ 0.5 dB below the gear result (33.96 against 34.47 dB
+on I). Gear with trtol = 20 was cheaper than either but read -40.7 dB on Q, so
+it was not used. Every simulation now runs gear at the default tolerances,
+except the conversion, wake-up and power-down decks, which set the trapezoidal
+rule with trtol = 20 to stay within CI's time. Their figures are the ones whose
+error was measured or whose band is wide (0.5 dB low on gain and rejection,
+averages of current, a 1% settling band).
 
 Sequencer bridges slowed every step
 -----------------------------------

@@ -81,6 +81,32 @@ Two commands cover the work:
 CI runs `.ci/run`, which installs the packages it uses, builds everything from
 source, runs `make check` and prints `signoff/pending`.
 
+## Simulation settings
+
+Every chain bench simulates all five leaf cells as transistors, with junction
+areas and estimated wire loads, at the four corners of the limits: typ (tt,
+1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and
+fast_hot (ff, 1.32 V, 85 C). ngspice runs one thread a bench.
+
+The first chain netlist was timed for 1 us at typ with the LO running, with
+five other single-thread runs sharing the eight cores:
+
+| integration | CPU time for 1 us | accepted time points |
+|---|---|---|
+| trapezoidal, default tolerances | 636 s | 52 267 |
+| gear, reltol = 1e-4 | 2317 s | 211 221 |
+
+The trapezoidal rule leaves millivolts of offset wander at the baseband
+outputs (doc/failures.rst), so gear at the default tolerances is the
+configuration's setting. The conversion, wake-up and power-down decks set the
+trapezoidal rule with trtol = 20 to stay within CI's time. At typ that read the
+conversion gain and the rejection 0.5 dB below gear with reltol = 1e-4 (34.47
+and 34.60 dB on I and Q, 32.19 dB rejection), so those two figures are
+pessimistic by about that much.
+
+The wake-up and power-down benches carry the sequencer in d_cosim, whose
+bridges alone make ngspice take about 2.5 times as many time points.
+
 BENCH_TABLE
 
 ## Measurements
