@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l5 lab=head}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {header drops a few mV at 20 uA} 510 -20 0 0 0.2 0.2 {}
+T {wide header, small drop at 20 uA} 510 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=1.58u pd=1.58u}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 820 630 0 1 {name=l41 lab=stagen}
 C {lab_pin.sym} 780 600 0 0 {name=l42 lab=inn}
 C {lab_pin.sym} 820 570 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 820 600 0 1 {name=l44 lab=tail}
-T {weak inversion for gm/id near 15} 910 580 0 0 0.2 0.2 {}
+T {wide for gm at 150 uA a side} 910 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M3 l=1u w=8u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.32p ad=2.32p ps=8.58u pd=8.58u}
