@@ -20,9 +20,9 @@
 .param conv_from=0.4e-6
 
 * blocker: -20 dBm from blk_on20, -17 dBm from blk_on17, each read over the last 100 ns before the next step
-.param blk_on20=0.4e-6
-.param blk_on17=0.7e-6
-.param blk_stop=1.0e-6
+.param blk_on20=0.5e-6
+.param blk_on17=0.8e-6
+.param blk_stop=1.1e-6
 .param blk_read=100e-9
 
 * supply: read over two periods once the offset has settled
