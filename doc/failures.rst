@@ -58,9 +58,11 @@ Blocker steps read before they settled
 
 With 250 ns between blocker steps the pair-difference gain still swung by about
 1 dB when it was read, so the compression figure of 0.86 dB at -20 dBm was not
-a settled one. A blocker step starts a gain transient of that size that lasts
-longer than the 80 ns pole suggests. The steps are now 450 ns apart and the fits
-of each read window carry a drift term.
+a settled one. Most of that swing was the wrong blocker frequency and the
+trapezoidal wander described below. With gear the gain still rose by 0.1 dB
+between 0.35 and 0.5 us, so a reference read before 0.4 us showed a false
+expansion of 0.1 dB. The first blocker step is now at 0.5 us, the steps are
+300 ns apart, and the fits of each read window carry a drift term.
 
 Blocker at 3.2 MHz instead of 962.5 MHz
 ---------------------------------------
