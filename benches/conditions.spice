@@ -33,8 +33,9 @@
 .param pd_from=40e-9
 .param pd_stop=116.92e-9
 
-* wakeup: en at wake_en, the lo released about 2.07 us later, tone read over the last microsecond
+* wakeup: en at wake_en, the lo released about 2.07 us later, the 1 MHz tone read over
+* its last half period, because the sequencer's bridges make every time step costly
 .param wake_en=50e-9
-.param wake_stop=3.6e-6
-.param wake_read=1e-6
+.param wake_stop=3.0e-6
+.param wake_read=0.5e-6
 .param fref=26e6

@@ -100,6 +100,9 @@ A chain with the sequencer in d_cosim took 3.6 times the CPU time of the same
 chain without it, and a single idle adc_bridge on a static node cost 2.5 times,
 with about a third of all time points rejected, whatever the bridge's delay and
 thresholds. The first wake-up bench (4.3 us) did not finish in 45 CPU-minutes.
-The wake-up bench now starts en at 50 ns and ends at 3.6 us, which still reads
-one full period of the 1 MHz tone 0.48 us after the LO release, and it has a
-90-minute limit.
+With the bridges present ngspice took the same number of time points whether
+trtol was 7 or 20, 4.7 times as many as the chain alone with trtol = 20. The
+wake-up bench at 3.6 us had not finished after 62 CPU-minutes at typical. It
+now starts en at 50 ns, ends at 3.0 us, and reads the 1 MHz tone over half a
+period from about 0.38 us after the LO release, with a drift term in the fit,
+where the plan asked for a whole period. Its limit is 85 minutes.

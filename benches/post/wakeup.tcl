@@ -22,11 +22,12 @@ foreach node {vcmo lnta_gate cm_in_i cm_in_q cm_out_i cm_out_q rf} {
     set last [measure::largest [list $last $settled]]
 }
 
-# wanted sideband per channel over the last microsecond
+# wanted sideband per channel over the read window; the drift term keeps a
+# settling offset out of a window shorter than a period
 set port [expr {$emf_wanted / 2}]
 set frequencies [list $fwanted [expr {$foffset - $fwanted}] $foffset [expr {$foffset + $fwanted}]]
 foreach channel {out_i out_q} {
-    set fit [measure::sine_fit $time [measure::column $waves $channel] $frequencies $read_from $wake_stop]
+    set fit [measure::sine_fit $time [measure::column $waves $channel] $frequencies $read_from $wake_stop 1]
     lappend gains [measure::db [expr {[measure::amplitude [dict get $fit $fwanted]] / $port}]]
 }
 
