@@ -46,6 +46,8 @@ clean:
 
 # datasheet tables from the last sign-off run
 results:
-	@tclsh tools/results.tcl build/signoff/kislo/spec/values.csv signoff/kislo.limits.toml
+	@tclsh tools/results.tcl signoff/kislo.limits.toml build/signoff/kislo/spec/values.csv
+	@echo
+	@tclsh tools/figures.tcl build/signoff/kislo/spec
 	@echo
 	@tclsh tools/bench_times.tcl build/signoff/kislo/spec

@@ -1,11 +1,11 @@
-# Prints the results table of the datasheet from a sign-off run's values.csv:
+# Prints the results table of the datasheet from sign-off runs' values.csv files:
 # one line a row of the limits, one column a corner, the worst sample where
 # a row has mismatch samples.
 
-set values [lindex $argv 0]
-set limits [lindex $argv 1]
-if {[llength $argv] != 2 || ![file readable $values] || ![file readable $limits]} {
-    puts stderr "usage: tclsh tools/results.tcl VALUES.csv LIMITS.toml"
+set limits [lindex $argv 0]
+set sources [lrange $argv 1 end]
+if {[llength $argv] < 2 || ![file readable $limits]} {
+    puts stderr "usage: tclsh tools/results.tcl LIMITS.toml VALUES.csv ..."
     exit 2
 }
 
@@ -36,26 +36,32 @@ foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end]
 }
 
 # values by row and corner; samples and conditions fold into their corner
-set channel [open $values r]
-gets $channel header
-if {$header ne "row,where,value,unit,netlist"} {
-    puts stderr "$values: unexpected header $header"
-    exit 1
-}
 set corners {typ slow_cold slow_hot fast_hot}
 array set found {}
 array set view {}
-while {[gets $channel line] >= 0} {
-    lassign [split $line ,] row where value unit netlist
-    if {![string is double -strict $value]} {
-        puts stderr "$values: '$line' has no number"
+foreach values $sources {
+    if {![file readable $values]} {
+        puts stderr "no values file $values"
         exit 1
     }
-    set corner [lindex [split $where " "] 0]
-    lappend found($row,$corner) $value
-    set view($row) $netlist
+    set channel [open $values r]
+    gets $channel header
+    if {$header ne "row,where,value,unit,netlist"} {
+        puts stderr "$values: unexpected header $header"
+        exit 1
+    }
+    while {[gets $channel line] >= 0} {
+        lassign [split $line ,] row where value unit netlist
+        if {![string is double -strict $value]} {
+            puts stderr "$values: '$line' has no number"
+            exit 1
+        }
+        set corner [lindex [split $where " "] 0]
+        lappend found($row,$corner) $value
+        set view($row) $netlist
+    }
+    close $channel
 }
-close $channel
 
 proc worst {values bound} {
     if {[string match "at least*" $bound]} {

@@ -22,9 +22,21 @@ wakes up under a sequencer that releases the bias, then the TIAs, then the LO.
   refclk, en --> sequencer --> bias_en, tia_en, lo_en, ready          iref --> bias --> every block
 ```
 
-## Results at the typical corner
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated by
+`signoff run signoff/kislo.toml` at the four corners, and the table is printed
+by `make results` (tools/results.tcl) from that run's values. A row with
+mismatch samples shows its worst sample. The wake-up rows come from
+`signoff sim signoff/kislo.toml wakeup`, run with the same netlists and
+configuration. Rows that are not met, or not built yet, stand in
+`signoff/pending` with their reason.
 
 RESULTS_TABLE
+
+Figures that no row holds, from the same runs:
+
+EXTRA_TABLE
 
 ## Ports
 
