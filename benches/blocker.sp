@@ -4,6 +4,10 @@ kislo wanted-signal compression under a 20 MHz blocker
 .param phase=0
 .csparam blk_stop={blk_stop}
 
+* gear keeps the trapezoidal wander out; trtol = 20 halves its cost, and the
+* wander that it leaves is a few tenths of a millivolt on a 108 mV pair difference
+.option trtol=20
+
 * supplies
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
