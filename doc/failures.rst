@@ -87,11 +87,12 @@ times the cost of the trapezoidal rule. The trapezoidal rule rings on the sharp
 switch-gate edges and leaves a charge error at each one. The same error put
 the conversion gain at typ 0.5 dB below the gear result (33.96 against 34.47 dB
 on I). Gear with trtol = 20 was cheaper than either but read -40.7 dB on Q, so
-it was not used. Every simulation now runs gear at the default tolerances,
-except the conversion, wake-up and power-down decks, which set the trapezoidal
-rule with trtol = 20 to stay within CI's time. Their figures are the ones whose
-error was measured or whose band is wide (0.5 dB low on gain and rejection,
-averages of current, a 1% settling band).
+it was not used. Gear at the default tolerances is now the setting for every
+simulation. The blocker deck loosens it to trtol = 20, after the gear blocker
+at default tolerances ran past 45 minutes a corner under CI's load. The
+conversion, wake-up and power-down decks set the trapezoidal rule with
+trtol = 20, because their figures can bear it (0.5 dB low on gain and
+rejection, averages of current, a 1% settling band).
 
 Sequencer bridges slowed every step
 -----------------------------------

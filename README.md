@@ -110,14 +110,20 @@ five other single-thread runs sharing the eight cores:
 
 The trapezoidal rule leaves millivolts of offset wander at the baseband
 outputs (doc/failures.rst), so gear at the default tolerances is the
-configuration's setting. The conversion, wake-up and power-down decks set the
-trapezoidal rule with trtol = 20 to stay within CI's time. At typ that read the
-conversion gain and the rejection 0.5 dB below gear with reltol = 1e-4 (34.47
-and 34.60 dB on I and Q, 32.19 dB rejection), so those two figures are
-pessimistic by about that much.
+configuration's setting, and the supply bench runs with it. The other chain
+decks set their own integration to stay within CI's time:
 
-The wake-up and power-down benches carry the sequencer in d_cosim, whose
-bridges alone make ngspice take about 2.5 times as many time points.
+| deck | integration | what it costs the figures |
+|---|---|---|
+| supply | gear, default tolerances | none measured (nominal typ within 2 dB of gear with reltol = 1e-4) |
+| blocker | gear, trtol = 20 | a few tenths of a millivolt of wander on a 108 mV pair difference |
+| conversion | trapezoidal, trtol = 20 | gain and rejection 0.5 dB low at typ against gear with reltol = 1e-4 (34.47 and 34.60 dB on I and Q, 32.19 dB rejection) |
+| wake-up | trapezoidal, trtol = 20, reltol = 3e-3 | not measured against gear; the settling band is 1% |
+| power-down | trapezoidal, trtol = 20 | none expected for averaged currents |
+
+The wake-up and power-down benches carry the sequencer in d_cosim. With its
+bridges present ngspice steps by about 9 ps whatever trtol is, 4.7 times the
+points of the chain alone, which makes the wake-up bench the longest.
 
 BENCH_TABLE
 
