@@ -24,19 +24,64 @@ wakes up under a sequencer that releases the bias, then the TIAs, then the LO.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by
-`signoff run signoff/kislo.toml` at the four corners, and the table is printed
-by `make results` (tools/results.tcl) from that run's values. A row with
-mismatch samples shows its worst sample. The wake-up rows come from
-`signoff sim signoff/kislo.toml wakeup`, run with the same netlists and
-configuration. Rows that are not met, or not built yet, stand in
-`signoff/pending` with their reason.
+Every figure below is from the schematic (no block is drawn yet), at the four
+corners, from three runs of this configuration made on 2026-12-19 and
+2026-12-20: a clean-clone CI run (`signoff run signoff/kislo.toml`) for the
+conversion, supply, power-down, stability and noise benches;
+`signoff sim signoff/kislo.toml wakeup` for the wake-up and function rows; and
+`signoff sim signoff/kislo.toml blocker` for the compression rows, run after the
+blocker deck took its present tolerances. tools/results.tcl prints the table
+from the runs' values (`make results` does so for the last `signoff run`). A row
+with mismatch samples shows its worst sample. Rows that are not met, or not
+built yet, stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | slow_hot | fast_hot | unit | view |
+|---|---|---|---|---|---|---|---|
+| conversion_gain | at least 30 | 33.97 | 35.04 | 34 | 34.46 | dB | schematic |
+| rejection_20mhz | at least 25 | 31.59 | 35.11 | 34.76 | 27.3 | dB | schematic |
+| compression_20dbm | at most 1 | -0.4263 | -0.2641 | 0.03932 | 0.7215 | dB | schematic |
+| supply_rejection | at most -35 | -46.21 | -36.22 | -43.89 | -43.41 | dB | schematic |
+| powerdown_current | at most 10 | 0.2633 | 0.05844 | 0.05844 | 1.155 | uA | schematic |
+| wakeup_settling | at most 5 | 2.064 | 2.077 | 2.075 | 2.104 | us | schematic |
+| wakeup_order | at least 0 | 0.002736 | -0.009782 | -0.008247 | -0.03766 | us | schematic |
+| active_power | at most 25 | 13.21 | not run | not run | not run | mW | schematic |
+| function_typ | at least 30 | 33.47 | not run | not run | not run | dB | schematic |
+| function | at least 30 | 33.47 | 33.21 | 32.26 | 33.36 | dB | schematic |
+| tia_phase_margin | at least 45 | 99.17 | 99.6 | 99.6 | 98.17 | deg | schematic |
+| cmfb_phase_margin | at least 45 | 89.06 | 89.39 | 89.39 | 87.96 | deg | schematic |
+| model_agreement | at least 0, at most 1 | not run | not run | not run | not run | dB | no bench yet |
+| sequencer_bench | at most 0 | not run | not run | not run | not run |  | no bench yet |
+| sequencer_reset | at most 0 | not run | not run | not run | not run |  | no bench yet |
+| flow_violations | at most 0 | not run | not run | not run | not run |  | no bench yet |
+| flow_slack_slow | at least 0 | not run | not run | not run | not run | ns | no bench yet |
+| flow_slack_fast | at least 0 | not run | not run | not run | not run | ns | no bench yet |
+| noise_figure (stretch) | at most 4 | 3.829 | 3.136 | 5.558 | 4.31 | dB | schematic |
+| compression_17dbm (stretch) | at most 1 | -0.09475 | -0.1289 | 0.08392 | 0.9 | dB | schematic |
 
 Figures that no row holds, from the same runs:
 
-EXTRA_TABLE
+| bench | figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| conversion | gain_i_db | 35.79 | 35.04 | 34 | 34.58 |
+| conversion | gain_q_db | 33.97 | 35.29 | 34.09 | 34.46 |
+| conversion | s11_db | -39.21 | -18.56 | -16.82 | -20.18 |
+| conversion | power_mw | 13.21 | 10.23 | 10.43 | 16.7 |
+| blocker | drain_swing_mv | 57.63 | 115.1 | 95.72 | 58.03 |
+| powerdown | idd_bias_ua | 0.01255 | 0.003868 | 0.003868 | 0.03822 |
+| powerdown | idd_lnta_ua | 0.02327 | 0.002278 | 0.002278 | 0.1125 |
+| powerdown | idd_lo_core_ua | 0.0793 | 0.01322 | 0.01322 | 0.4696 |
+| powerdown | idd_tias_ua | 0.1419 | 0.03845 | 0.03845 | 0.4907 |
+| wakeup | settle_vcmo_us | 0.4549 | 0.5388 | 0.499 | 0.4365 |
+| wakeup | settle_lnta_gate_us | 1.286 | 1.502 | 1.534 | 1.081 |
+| wakeup | settle_cm_in_i_us | 0.6244 | 0.7129 | 0.7093 | 0.5664 |
+| wakeup | settle_cm_out_i_us | 0.4911 | 0.5382 | 0.5182 | 0.4378 |
+| wakeup | settle_rf_us | 2.064 | 2.077 | 2.075 | 2.104 |
+| wakeup | lo_release_us | 2.067 | 2.067 | 2.067 | 2.067 |
+| wakeup | drain_peak_v | 1.24 | 1.26 | 1.217 | 1.361 |
+| wakeup | gain_i_db | 33.47 | 33.57 | 32.61 | 33.36 |
+| wakeup | gain_q_db | 33.53 | 33.21 | 32.26 | 33.6 |
+| noise | nf_lnta_db | 1.547 | 0.5167 | 2.463 | 2.276 |
+| noise | tia_noise_pa | 11.08 | 10.01 | 12.94 | 11.93 |
 
 ## Ports
 
@@ -125,7 +170,20 @@ The wake-up and power-down benches carry the sequencer in d_cosim. With its
 bridges present ngspice steps by about 9 ps whatever trtol is, 4.7 times the
 points of the chain alone, which makes the wake-up bench the longest.
 
-BENCH_TABLE
+Time of each bench at each corner, in minutes: ngspice's elapsed time of each
+one-thread run in the session's runs, with 12 to 16 runs sharing the eight
+cores (supply: one entry a mismatch sample; stability and noise take seconds).
+Printed by `make results` (tools/bench_times.tcl).
+
+| bench | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| blocker | 27.1 | 24.1 | 21.7 | 31.5 |
+| conversion | 8.7 | 8.4 | 7.6 | 10.6 |
+| noise | - | - | - | - |
+| powerdown | 5.2 | 4.2 | 3.7 | 4.7 |
+| stability | - | - | - | - |
+| supply | 13.9 + 13.3 + 13.6 | 11.7 + 11.1 + 11.1 | 10.8 + 10.1 + 11.5 | 15.0 + 14.9 + 14.8 |
+| wakeup | 55.9 | 51.8 | 47.9 | 63.0 |
 
 ## Measurements
 
@@ -138,6 +196,29 @@ own gain, and prints the lower one. It fails when the port reflects more than
 -10 dB at the LO frequency, or when the first phase-0 edges of its runs differ.
 The noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis.
+
+## Status
+
+The chain works at every corner on the schematic. Rows not met and parts not
+built yet are in `signoff/pending`: the wake-up order (the RF node settles
+10 to 38 ns after the LO release at three corners), the real-number model, the
+sequencer's own bench and reset test, the OpenROAD flow, the drawn core and
+the three later planted faults. The noise estimate, a stretch row, misses
+4 dB at the hot corners. Further open points, none of them a row:
+
+- The LNTA draws 3.98 to 5.50 mA over the corners (4.7 mA planned), because
+  its replica diode does not see the input device's drain voltage.
+- The LNTA drain swings 96 to 115 mV at the slow corners under the -20 dBm
+  blocker, about 40 ohm where the plan budgets 20 ohm, without compression.
+- lo_core: when lo_en arrives late in a 2xLO half period, the first phase-0
+  pulse merges with the hold, so phases 0 and 270 are high together once at
+  start-up. The kislo_rx benches release lo_en at a fixed time, where the
+  start is repeatable; the duty cycle is 20% at slow_cold.
+- At one supply-bench run the operating point converged only through
+  ngspice's transient fallback.
+- A CI run takes longer than the 60 minutes aimed at. The wake-up bench alone
+  runs 48 to 56 minutes a corner with the sequencer's bridges, and its runs
+  start only after the conversion, blocker, supply and power-down runs.
 
 ## Documents
 
