@@ -70,8 +70,8 @@ named in the datasheet.
        30-minute limit.
      - Bench lengths fixed after timing the first chain netlist with both
        integration methods. Every chain bench sets ``minutes``.
-     - The timing runs in doc/failures.rst and the CPU time of each bench in
-       the datasheet.
+     - The timing runs and the time of each bench at each corner in the
+       README, and the integration entries of doc/failures.rst.
    * - 7
      - medium
      - Benches on kislo_rx with lo_en tied high. The divider's start state
