@@ -201,10 +201,10 @@ noise analysis.
 
 The chain works at every corner on the schematic. Rows not met and parts not
 built yet are in `signoff/pending`: the wake-up order (the RF node settles
-10 to 38 ns after the LO release at three corners), the real-number model, the
+8 to 38 ns after the LO release at three corners), the real-number model, the
 sequencer's own bench and reset test, the OpenROAD flow, the drawn core and
 the three later planted faults. The noise estimate, a stretch row, misses
-4 dB at the hot corners. Further open points, none of them a row:
+its 4 dB limit at the hot corners. Further open points, none of them a row:
 
 - The LNTA draws 3.98 to 5.50 mA over the corners (4.7 mA planned), because
   its replica diode does not see the input device's drain voltage.
@@ -217,7 +217,7 @@ the three later planted faults. The noise estimate, a stretch row, misses
 - At one supply-bench run the operating point converged only through
   ngspice's transient fallback.
 - A CI run takes longer than the 60 minutes aimed at. The wake-up bench alone
-  runs 48 to 56 minutes a corner with the sequencer's bridges, and its runs
+  runs 48 to 63 minutes a corner with the sequencer's bridges, and its runs
   start only after the conversion, blocker, supply and power-down runs.
 
 ## Documents
