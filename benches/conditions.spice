@@ -14,6 +14,7 @@
 .param emf_20dbm=63.246e-3
 .param emf_17dbm=89.337e-3
 .param ripple=10e-3
+.param supply_tone=0
 
 * conversion: three runs, read over two 20 MHz periods
 .param conv_stop=0.5e-6

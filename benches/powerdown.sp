@@ -6,35 +6,20 @@ kislo power-down current with the lo and reference clock running
 * trapezoidal with trtol = 20 halves the cost; the currents are averages
 .option method=trap trtol=20
 
-* supplies
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.include rails.spice
+.include lo_drive.spice
+.include refclk.spice
+.include reference.spice
 
-* 2xlo as a sine, squared by the kit buffers; reference clock and enable through kit buffers
-vlo lo_clk 0 sin({vdd/2} {vdd/2} {f2lo})
-vlob lo_clkb 0 sin({vdd/2} {-vdd/2} {f2lo})
-xlodrv lo2x_p lo_clk vbench 0 sg13g2_buf_8
-xlodrvb lo2x_n lo_clkb vbench 0 sg13g2_buf_8
-vref ref_clk 0 pulse(0 {vdd} 0 {4*edge} {4*edge} {0.5/fref-4*edge} {1/fref})
-xrefdrv refclk ref_clk vbench 0 sg13g2_buf_2
+* enable through a kit buffer
 ven en_src 0 0
 xendrv en en_src vbench 0 sg13g2_buf_2
-
-* reference current
-iiref vbench iref 20u
-riref vbench iref 1meg
 
 rsrc rf_in 0 50
 
 xdut rf_in lo2x_p lo2x_n refclk en iref bb_ip bb_in bb_qp bb_qn ready vdd 0 kislo
 
-* output loads
-cip bb_ip 0 1p
-cin bb_in 0 1p
-cqp bb_qp 0 1p
-cqn bb_qn 0 1p
-ri bb_ip bb_in 20k
-rq bb_qp bb_qn 20k
+.include loads.spice
 
 * each block again on a supply of its own, in the same power-down state, for its share
 vdd_bias vdd_bias 0 {vdd}

@@ -8,23 +8,14 @@ kislo wake-up from power-down with a -20 dBm blocker
 * is still several times the error that it leaves
 .option method=trap trtol=20 reltol=3e-3
 
-* supplies
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
+.include rails.spice
+.include lo_drive.spice
+.include refclk.spice
+.include reference.spice
 
-* 2xlo as a sine, squared by the kit buffers; reference clock and enable through kit buffers
-vlo lo_clk 0 sin({vdd/2} {vdd/2} {f2lo})
-vlob lo_clkb 0 sin({vdd/2} {-vdd/2} {f2lo})
-xlodrv lo2x_p lo_clk vbench 0 sg13g2_buf_8
-xlodrvb lo2x_n lo_clkb vbench 0 sg13g2_buf_8
-vref ref_clk 0 pulse(0 {vdd} 0 {4*edge} {4*edge} {0.5/fref-4*edge} {1/fref})
-xrefdrv refclk ref_clk vbench 0 sg13g2_buf_2
+* enable through a kit buffer
 ven en_src 0 pulse(0 {vdd} {wake_en} {4*edge} {4*edge} 1 2)
 xendrv en en_src vbench 0 sg13g2_buf_2
-
-* reference current
-iiref vbench iref 20u
-riref vbench iref 1meg
 
 * wanted tone 1 MHz above the lo, blocker on from the start
 vwanted rf_a 0 sin(0 {emf_wanted} {flo+fwanted})
@@ -33,13 +24,7 @@ rsrc rf_src rf_in 50
 
 xdut rf_in lo2x_p lo2x_n refclk en iref bb_ip bb_in bb_qp bb_qn ready vdd 0 kislo
 
-* output loads
-cip bb_ip 0 1p
-cin bb_in 0 1p
-cqp bb_qp 0 1p
-cqn bb_qn 0 1p
-ri bb_ip bb_in 20k
-rq bb_qp bb_qn 20k
+.include loads.spice
 
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(en) v(xdut.lo_en)
 .save v(xdut.xrx.ti0) v(xdut.xrx.ti90) v(xdut.xrx.ti180) v(xdut.xrx.ti270)
