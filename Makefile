@@ -8,11 +8,11 @@ CELLS := bias lnta lo_core bbfilter tia
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl function check tests signoff results clean
+.PHONY: all netlists rtl function check tests signoff values supply-split reference results clean
 
 all: netlists rtl function
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/seq/kislo_seq.spice
 
 # xschem can exit 0 without a netlist, so the result is checked
 build/netlist/%.spice: xschem/%.sch
@@ -30,16 +30,39 @@ build/rtl/kislo_seq.vvp: rtl/kislo_seq.sv
 	iverilog -g2012 -gno-specify -s kislo_seq -o $@ $< $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
+# the sequencer as the kit's cells, for the chain benches to simulate as transistors
+build/seq/kislo_seq.blif: rtl/kislo_seq.sv tools/seq_synth.tcl
+	@mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c tools/seq_synth.tcl -- $@
+
+build/seq/kislo_seq.spice: build/seq/kislo_seq.blif tools/seq_spice.tcl
+	tclsh tools/seq_spice.tcl $< $@
+
 function: netlists rtl
 	signoff sim signoff/kislo.toml wakeup --corner typ
 
-check: tests signoff
+check: tests signoff values
 
 tests:
 	tclsh tests/all.tcl
 
 signoff: netlists rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# kind models checks no corner, condition or sample of a row, so the run's values are read here
+values:
+	tclsh tools/values_check.tcl signoff/kislo.limits.toml signoff/kislo.toml signoff/pending build/signoff/kislo/spec/values.csv
+
+# lo_core alone on the rippled supply, at the two extreme corners
+supply-split: netlists
+	signoff sim signoff/kislo.toml supply_split --corner slow_cold,fast_hot --samples 0
+
+# a bench again with gear and reltol = 1e-4, against the last signoff sim of it
+BENCH ?= conversion
+CORNER ?= typ
+JOBS ?= 3
+reference:
+	tclsh tools/reference.tcl $(BENCH) $(CORNER) $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -1,11 +1,11 @@
 kislo wanted-signal compression under a 20 MHz blocker
 .include conditions.spice
 .include ../spice/kislo_rx.spice
-.param phase=0
+.param phase=0 level=0
+.param emf_blocker={level == 0 ? 0 : level == 1 ? emf_20dbm : emf_17dbm}
 .csparam blk_stop={blk_stop}
 
-* gear keeps the trapezoidal wander out; trtol = 20 halves its cost, and the
-* wander that it leaves is a few tenths of a millivolt on a 108 mV pair difference
+* gear keeps the trapezoidal wander out of the offset
 .option trtol=20
 
 .include rails.spice
@@ -13,13 +13,10 @@ kislo wanted-signal compression under a 20 MHz blocker
 .include reference.spice
 .include enables.spice
 
-* wanted tone at the lo, turned by phase; the blocker ramps to -20 dBm, then to -17 dBm
-.param ramp=10e-9
-venvelope envelope 0 pwl(0 0 {blk_on20} 0 {blk_on20+ramp} {emf_20dbm} {blk_on17} {emf_20dbm} {blk_on17+ramp} {emf_17dbm})
-renvelope envelope 0 1meg
-* ngspice puts each braced parameter of a behavioural source in alone, so sums are bracketed outside the braces
-brf rf_src 0 v = {emf_wanted} * sin(2 * pi * {flo} * time + {phase} * pi / 180)
-+ + v(envelope) * sin(2 * pi * ({flo} + {foffset}) * time)
+* wanted tone at the lo, turned by phase, and the blocker 20 MHz above
+* each level runs the same timeline from t = 0, so the poles settle alike in every run
+vwanted rf_mid 0 sin(0 {emf_wanted} {flo} 0 0 {phase})
+vblocker rf_src rf_mid sin(0 {emf_blocker} {flo+foffset})
 rsrc rf_src rf_in 50
 
 xrx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd 0 kislo_rx
@@ -31,16 +28,19 @@ xrx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd 0 
 .control
 set wr_vecnames
 set wr_singlescale
-foreach turn 0 180
-  alterparam phase = $turn
-  reset
-  tran 50p $&blk_stop 0 50p
-  let out_i = v(bb_ip) - v(bb_in)
-  let out_q = v(bb_qp) - v(bb_qn)
-  let drain = v(xrx.drain)
-  let gate0 = v(xrx.xlo.g0)
-  wrdata blocker_{$turn}.txt out_i out_q drain gate0
-  destroy all
+foreach step 0 1 2
+  foreach turn 0 180
+    alterparam level = $step
+    alterparam phase = $turn
+    reset
+    tran 50p $&blk_stop 0 50p
+    let out_i = v(bb_ip) - v(bb_in)
+    let out_q = v(bb_qp) - v(bb_qn)
+    let drain = v(xrx.drain)
+    let gate0 = v(xrx.xlo.g0)
+    wrdata blocker_{$step}_{$turn}.txt out_i out_q drain gate0
+    destroy all
+  end
 end
 rusage
 .endc

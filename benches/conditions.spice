@@ -20,23 +20,24 @@
 .param conv_stop=0.5e-6
 .param conv_from=0.4e-6
 
-* blocker: -20 dBm from blk_on20, -17 dBm from blk_on17, each read over the last 100 ns before the next step
-.param blk_on20=0.5e-6
-.param blk_on17=0.8e-6
-.param blk_stop=1.1e-6
-.param blk_read=100e-9
+* blocker: no blocker, -20 dBm and -17 dBm, one run pair each on the same timeline,
+* read over two blocker periods once the 2 and 4 MHz poles are within 0.05 dB
+.param blk_from=0.50e-6
+.param blk_stop=0.60e-6
 
 * supply: read over two periods once the offset has settled
 .param sup_stop=0.5e-6
 .param sup_from=0.3e-6
 
-* powerdown: read over two refclk periods
-.param pd_from=40e-9
-.param pd_stop=116.92e-9
+* powerdown: read over the whole refclk periods between pd_from and pd_stop
+.param pd_from=30e-9
+.param pd_stop=120e-9
 
-* wakeup: en at wake_en, the lo released about 2.07 us later, the 1 MHz tone read over
-* its last half period, because the sequencer's bridges make every time step costly
-.param wake_en=50e-9
-.param wake_stop=3.0e-6
-.param wake_read=0.5e-6
+* wakeup: en at wake_en and the lo released about 2.07 us later; the 1 MHz tone read as
+* the difference of two windows of wake_read, half a tone period apart, the later one
+* ending at wake_stop and the earlier one starting at least wake_hold after the release
+.param wake_en=20e-9
+.param wake_stop=3.3e-6
+.param wake_read=0.25e-6
+.param wake_hold=0.4e-6
 .param fref=26e6

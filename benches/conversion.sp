@@ -4,9 +4,8 @@ kislo conversion gain and 20 MHz rejection
 .param phase=0
 .csparam conv_stop={conv_stop}
 
-* trapezoidal with trtol = 20 halves the cost; at typ it read the conversion gain
-* 0.5 dB and the rejection 0.5 dB below gear with reltol = 1e-4
-.option method=trap trtol=20
+* gear from the configuration; trtol = 20 halves its cost
+.option trtol=20
 
 .include rails.spice
 .include lo_drive.spice
@@ -22,7 +21,7 @@ xrx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd 0 
 
 .include loads.spice
 
-.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(rf_src) v(xrx.xlo.g0) i(vdd)
+.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(rf_in) v(rf_src) v(xrx.xlo.g0) i(vdd) i(l.xrx.xin.xld.lcoil)
 
 .control
 set wr_vecnames
@@ -37,7 +36,8 @@ foreach turn 0 180 90
   let port_i = (v(rf_src) - v(rf_in)) / 50
   let gate0 = v(xrx.xlo.g0)
   let supply_i = -i(vdd)
-  wrdata conversion_{$turn}.txt out_i out_q port_v port_i gate0 supply_i
+  let lnta_i = i(l.xrx.xin.xld.lcoil)
+  wrdata conversion_{$turn}.txt out_i out_q port_v port_i gate0 supply_i lnta_i
   destroy all
 end
 rusage

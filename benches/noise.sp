@@ -14,15 +14,11 @@ riref vbench iref 1meg
 xbias iref vdd vcmo ib_lnta ib_tia_i ib_tia_q vdd 0 bias
 
 * lnta into the mixer's in-band impedance
-* the 110 ohm load stands for the commutated tia input, whose noise is counted below, so it is noiseless here
+* the source is noiseless here because the post script adds its noise at 290 K, whatever the corner
+* the 110 ohm load stands for the commutated tia input, whose noise is counted below, so it is noiseless too
 vrf rf_src 0 dc 0 ac 1
-rsrc rf_src rf_in 50
-xcdc rf_in lg_in cap_cmim w={cdc_side} l={cdc_side} m=1
-xlg lg_in gate coil l={coil_lg} q=10 f=942.5e6
-xls source 0 coil l={coil_ls} q=10 f=942.5e6
-xlnta gate source drain ib_lnta vdd vdd 0 lnta
-xld vdd drain coil l={coil_ld} q=10 f=942.5e6
-xcac mixer drain cap_cmim w={cac_side} l={cac_side} m={cac_units}
+rsrc rf_src rf_in 50 noisy=0
+xin rf_in mixer gate drain ib_lnta vdd vdd 0 lnta_input
 rmixer mixer 0 110 noisy=0
 
 * tias behind the baseband poles, driven by the mixer as a floating current
@@ -40,6 +36,9 @@ rq bb_qp bb_qn 20k
 .control
 set wr_vecnames
 set wr_singlescale
+ac lin 1 $&flo_point $&flo_point
+let gain = mag(v(mixer))
+wrdata lnta_gain.txt gain
 noise v(mixer) vrf lin 1 $&flo_point $&flo_point
 setplot noise1
 wrdata lnta_noise.txt onoise_spectrum inoise_spectrum

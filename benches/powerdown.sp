@@ -39,7 +39,22 @@ xbb_alone bb0_alone bb90_alone bb180_alone bb270_alone ti0_alone ti90_alone ti18
 xtia_i_alone ti0_alone ti180_alone ip_alone in_alone vcmo_alone ib_i_alone 0 vdd_tia 0 tia
 xtia_q_alone ti90_alone ti270_alone qp_alone qn_alone vcmo_alone ib_q_alone 0 vdd_tia 0 tia
 
-.save i(vdd) i(vdd_bias) i(vdd_lnta) i(vdd_lo) i(vdd_tia)
+* the sequencer and its enable drivers likewise, with drivers and wire loads of their own
+vdd_logic vdd_logic 0 {vdd}
+xrefdrv_alone refclk_alone ref_clk vbench 0 sg13g2_buf_2
+xendrv_alone en_alone en_src vbench 0 sg13g2_buf_2
+xw_refclk_alone refclk_alone 0 cparasitic c=10f
+xw_en_alone en_alone 0 cparasitic c=10f
+xseq_alone refclk_alone en_alone bias_q_alone tia_q_alone lo_q_alone ready_q_alone vdd_logic 0 kislo_seq
+xbuf_bias_alone bias_en_alone bias_q_alone vdd_logic 0 sg13g2_buf_2
+xbuf_tia_alone tia_en_alone tia_q_alone vdd_logic 0 sg13g2_buf_2
+xbuf_lo_alone lo_en_alone lo_q_alone vdd_logic 0 sg13g2_buf_2
+xbuf_ready_alone ready_alone ready_q_alone vdd_logic 0 sg13g2_buf_2
+xw_bias_en_alone bias_en_alone 0 cparasitic c=60f
+xw_tia_en_alone tia_en_alone 0 cparasitic c=60f
+xw_lo_en_alone lo_en_alone 0 cparasitic c=40f
+
+.save i(vdd) i(vdd_bias) i(vdd_lnta) i(vdd_lo) i(vdd_tia) i(vdd_logic) v(refclk)
 
 .control
 set wr_vecnames
@@ -50,7 +65,9 @@ let bias = -i(vdd_bias)
 let lnta = -i(vdd_lnta)
 let lo_core = -i(vdd_lo)
 let tias = -i(vdd_tia)
-wrdata powerdown.txt total bias lnta lo_core tias
+let logic = -i(vdd_logic)
+let clock = v(refclk)
+wrdata powerdown.txt total bias lnta lo_core tias logic clock
 rusage
 .endc
 .end

@@ -1,71 +1,62 @@
 kislo tia stability, differential and common-mode loop gain
-.param inject_in=1 inject_out=0 inject_ref=0
+.include conditions.spice
+.include ../spice/kislo_rx.spice
 
-* supplies and bias
-vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-ibi ib_i 0 20u
-rbi ib_i 0 1meg
-ibq ib_q 0 20u
-rbq ib_q 0 1meg
-vref ref 0 dc 0.6 ac {inject_ref}
-rref ref vcmo 10k
+.include rails.spice
+.include reference.spice
+.include loads.spice
 
-* mixer with all four phases held high
-* this is the state during wake-up and the lowest source impedance that the tias see
-rsw0 bb0 rf 10
-rsw90 bb90 rf 10
-rsw180 bb180 rf 10
-rsw270 bb270 rf 10
-crf rf vss 1p
-cac rf drain 25p
-cdrain drain vss 0.3p
-lchoke drain choke 40n
-rchoke choke vdd 23.7
+* lo held: all four phases high, the lowest source impedance that the tias see
+vbias bias_en 0 {vdd}
+vtia tia_en 0 {vdd}
+vloen lo_en 0 0
+vlo lo_clk 0 0
+vlob lo_clkb 0 {vdd}
+xlodrv lo2x_p lo_clk vbench 0 sg13g2_buf_8
+xlodrvb lo2x_n lo_clkb vbench 0 sg13g2_buf_8
 
-* filter and tias
-xfilter bb0 bb90 bb180 bb270 ti0 ti90 ti180 ti270 vss bbfilter
-xi ti0 ti180 ip in vcmo ib_i en vdd vss tia
-xq ti90 ti270 qp qn vcmo ib_q en vdd vss tia
+rsrc rf_in 0 50
 
-* loads
-cip ip vss 1p
-cin in vss 1p
-ri ip in 20k
-cqp qp vss 1p
-cqn qn vss 1p
-rq qp qn 20k
+xrx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd 0 kislo_rx
 
-* injection
-iinp vss ti0 dc 0 ac {inject_in}
-iinn ti180 vss dc 0 ac {inject_in}
-ioutp vss ip dc 0 ac {inject_out}
-ioutn in vss dc 0 ac {inject_out}
-
-* The differential loop closes inside tia, so no port can open it. Its return ratio comes from
-* the closed-loop impedances between the input and output pairs instead (z12 and z21 differ only
-* by the amplifier's forward gain). The common-mode loop is read at the cmfb pair against vcmo.
+* Each loop is broken at the tia's own zero-volt probes: the differential loop
+* at both feedback pins at once, in antiphase, the common-mode loop at the cmfb
+* output. A voltage run and a current run give the return ratio (double injection).
 .control
-ac dec 20 1k 10g
-let z11 = v(ti0) - v(ti180)
-let z21 = v(ip) - v(in)
-set inplot = $curplot
+set wr_vecnames
+set wr_singlescale
+foreach tia i q
+  alter @v.xrx.xtia_{$tia}.vfbp[acmag]=1
+  alter @v.xrx.xtia_{$tia}.vfbn[acmag]=1
+  alter @v.xrx.xtia_{$tia}.vfbn[acphase]=180
+  ac dec 20 1k 10g
+  let returned = v(bb_{$tia}p) - v(bb_{$tia}n)
+  let injected = v(xrx.xtia_{$tia}.fbp) - v(xrx.xtia_{$tia}.fbn)
+  wrdata dm_{$tia}_voltage.txt returned injected
+  alter @v.xrx.xtia_{$tia}.vfbp[acmag]=0
+  alter @v.xrx.xtia_{$tia}.vfbn[acmag]=0
+  alter @i.xrx.xtia_{$tia}.ifbp[acmag]=1
+  alter @i.xrx.xtia_{$tia}.ifbn[acmag]=1
+  alter @i.xrx.xtia_{$tia}.ifbn[acphase]=180
+  ac dec 20 1k 10g
+  let returned = i(v.xrx.xtia_{$tia}.vfbp) - i(v.xrx.xtia_{$tia}.vfbn)
+  let injected = 2 + 0 * returned
+  wrdata dm_{$tia}_current.txt returned injected
+  alter @i.xrx.xtia_{$tia}.ifbp[acmag]=0
+  alter @i.xrx.xtia_{$tia}.ifbn[acmag]=0
 
-alterparam inject_in=0
-alterparam inject_out=1
-reset
-ac dec 20 1k 10g
-let z12 = v(ti0) - v(ti180)
-let z22 = v(ip) - v(in)
-let tdm = z12 * (z12 - {$inplot}.z21) / ({$inplot}.z11 * z22 - z12 * z12)
-wrdata dm_loop.txt tdm
-
-alterparam inject_out=0
-alterparam inject_ref=1
-reset
-ac dec 20 1k 10g
-let tcm = v(xi.cms) / (v(vcmo) - v(xi.cms))
-wrdata cm_loop.txt tcm
+  alter @v.xrx.xtia_{$tia}.vcm[acmag]=1
+  ac dec 20 1k 10g
+  let returned = v(xrx.xtia_{$tia}.pcm)
+  let injected = v(xrx.xtia_{$tia}.pcmg)
+  wrdata cm_{$tia}_voltage.txt returned injected
+  alter @v.xrx.xtia_{$tia}.vcm[acmag]=0
+  alter @i.xrx.xtia_{$tia}.icm[acmag]=1
+  ac dec 20 1k 10g
+  let returned = i(v.xrx.xtia_{$tia}.vcm)
+  let injected = 1 + 0 * returned
+  wrdata cm_{$tia}_current.txt returned injected
+  alter @i.xrx.xtia_{$tia}.icm[acmag]=0
+end
 .endc
 .end

@@ -3,10 +3,7 @@ kislo wake-up from power-down with a -20 dBm blocker
 .include ../spice/kislo.spice
 .csparam wake_stop={wake_stop}
 
-* with the sequencer's bridges present ngspice ignores trtol and steps by about
-* 9 ps; reltol = 3e-3 takes 38% of the points away, and the 1% settling band
-* is still several times the error that it leaves
-.option method=trap trtol=20 reltol=3e-3
+.option method=trap trtol=20
 
 .include rails.spice
 .include lo_drive.spice

@@ -3,7 +3,8 @@ Design review
 
 The plan of the receive front end was reviewed twice before design work, by
 reading and hand calculation, with the requirements and the plan as the only
-inputs. Each case below was shown on a concrete operating point. The table
+inputs. After the first chain landed, its netlists were read and parts of it
+simulated again, and the changed plan was reviewed once more (cases 12 to 24). Each case below was shown on a concrete operating point. The table
 keeps the case, its severity, the fix that the design carries, and the test or
 run that covers it now. Figures quoted under "covered by" come from the runs
 named in the datasheet.
@@ -119,3 +120,134 @@ named in the datasheet.
        each channel. Both print the lower channel as gain_db.
      - Tests conversion-1.2 and channel_gain-1.2. The figures gain_i_db and
        gain_q_db are printed beside gain_db.
+   * - 12
+     - high
+     - Supply ripple on lo_core. With no mismatch the chain read -39.2 dB on I
+       at slow_cold, and -33.5 dB in one of three mismatch samples, against
+       -56.4 dB with lo_core alone on a clean supply. The phases' paths differ,
+       so vdd ripple moves their edges differently and leaves a differential
+       output.
+     - Matched phases (case 13). The supply figure must keep 10 dB of margin
+       at every corner before mismatch.
+     - Row supply_rejection (three samples a corner). The split-supply
+       comparison ``make supply-split`` and the supply response printed by
+       the phases bench.
+   * - 13
+     - high
+     - Phase paths not identical. The phase gates took a divider node directly
+       on one side and through an inverter on the other. High times spread by
+       5.0 ps at typ and 7.1 ps at slow_cold, rising edges fell 258 to 272 ps
+       apart, and phases 0 and 270 were high together for about 150 ps when
+       the hold released at slow_cold.
+     - True and complement divider outputs from matched latches, four
+       identical phase gates and drivers, and a designed skew that keeps
+       adjacent phases from conducting together. lo_en is taken into the 2xLO
+       domain so that phase 0 always comes first.
+     - The phases bench at the four corners (width spread, edge error,
+       overlap at the switch threshold, start-up over one 2xLO period), and
+       row phase_matching of signoff/core.toml on the schematic.
+   * - 14
+     - high
+     - Figures that follow the integration. The trapezoidal rule at
+       trtol = 20 read the typical gain at 35.79 dB on I and 33.97 dB on Q,
+       where gear with reltol = 1e-4 read 34.47 and 34.60 dB.
+     - Gear with reltol = 1e-4 is the reference. A faster setting stays only
+       where it reads the bench's figures within 0.2 dB of the reference at
+       typ and fast_hot.
+     - ``tools/reference.tcl`` (``make reference``), with the comparisons
+       recorded in the README.
+   * - 15
+     - medium
+     - Compression read before the baseband poles settled. The -20 dBm window
+       sat 200 to 300 ns after a 10 ns blocker step, and a synthetic two-pole
+       signal with a true compression of 1.00 dB read 0.82 dB.
+     - Each blocker level runs its own pair on the same timeline from t = 0,
+       read from 0.50 to 0.60 us, where a two-pole response at 2 and 4 MHz
+       is within 0.05 dB of its final value.
+     - Post-processing test blocker-1.5. The compression rows are judged as
+       printed by signoff, with no exception for a negative figure.
+   * - 16
+     - medium
+     - The noise figure referred the 50 ohm source to the corner temperature,
+       which adds T/290 - 1 to F (fast_hot read 4.31 dB for about 3.91 dB).
+     - The source resistor is noiseless in the deck, and the post-processing
+       adds 4kT0R at 290 K.
+     - Tests in tests/noise.test. Stretch row noise_figure.
+   * - 17
+     - high
+     - Stability bench on stand-ins. lo_core was four 10 ohm resistors, Cac,
+       the choke and the bias currents were ideal, and the differential
+       return ratio came from closed-loop impedances. Injection in one half
+       of a differential loop reads T/(2+T), so a 30 degree margin reads
+       about 65 degrees.
+     - kislo_rx itself with lo_en low, the real bias, coils and kit parts.
+       The TIA carries zero-volt and zero-amp probes at its feedback pins and
+       at the CMFB amplifier's output. The differential loop is broken at both
+       feedback pins in antiphase, the common-mode loop at the CMFB output,
+       each by a voltage and a current injection (Middlebrook).
+     - Rows tia_phase_margin and cmfb_phase_margin. Tests double_injection-1.1
+       to 1.4 on a loop of known return ratio, and stability-1.1.
+   * - 18
+     - medium
+     - LNTA current from 3.98 to 5.50 mA over the corners. The replica diode
+       did not sit at the input device's drain voltage, and at 2.1 um its
+       threshold mismatch moved the current by about 7% per sigma.
+     - Replica of three 4.1 um fingers under a cascode that shares the main
+       cascode's gate, both gates one PMOS Vgs above the replica gate, fed
+       300 uA from the bias block.
+     - The conversion bench prints lnta_ma at every corner.
+   * - 19
+     - high
+     - Wake-up bench cost. Any XSPICE instance makes ngspice take about 4.7
+       times the time points, so the wake-up bench took 48 to 63 minutes a
+       corner, and the sequencer as transistors at 4 to 7 CPU-minutes a
+       microsecond would still take 31 to 57 CPU-minutes for 4.3 us.
+     - The sequencer is simulated as the kit's transistor-level cells. The
+       wake-up bench ends near 3.3 us, and the locked rows start it first.
+     - The CPU time of each bench at each corner in the README.
+   * - 20
+     - medium
+     - Power-down with the logic as transistors. The synchroniser flops and
+       the clock gate see refclk (about 0.6 uA each at fast_hot), and a clock
+       gate whose latch starts mid-rail would draw more.
+     - No change to the design. The power-down bench averages whole refclk
+       periods of a transient with refclk starting low, and prints the
+       logic's own current.
+     - Row powerdown_current, with idd_logic_ua printed.
+   * - 21
+     - medium
+     - The RF node in the settling figure. Its running level differs from the
+       held level by the switches' charge injection (about 2 mV, 1% of
+       0.2 V), so it leaves the band at every LO start. The first chain
+       missed wakeup_order by 8 to 38 ns for this reason alone.
+     - The settling figure and the LO margin cover vcmo, the LNTA gate bias
+       and the TIA common mode at the TIA inputs and outputs. The RF node's
+       settling is printed as settle_rf_us.
+     - Rows wakeup_settling and wakeup_order, and the wake-up
+       post-processing tests.
+   * - 22
+     - medium
+     - A conduction floor of 22% at slow_cold needs 20 to 80% gate edges
+       under 27 ps on 0.4 pF, about 7 mW of drivers, and identical edges that
+       cross at half supply overlap by 2 to 3 ps at fast_hot.
+     - No conduction floor. Each phase's conduction time is printed, and
+       overlap is judged at the switch threshold.
+     - The phases bench.
+   * - 23
+     - medium
+     - Tests that could not fail. Every conversion case had Q as the worse
+       channel, nan and inf passed the waveform reader, the blocker presence
+       check passed a 6e-17 V reading, and the loop-gain formulas had no test.
+     - Cases with I worse than Q for gain and rejection, finite samples only,
+       an absolute 5 mV floor for the blocker at the drain, known-answer
+       tests for the double injection.
+     - Tests conversion-1.6 and 1.7, read_waveforms-1.7 and 1.8,
+       blocker-1.3 and 1.4, blocker_present-1.1 to 1.3,
+       double_injection-1.1 to 1.4.
+   * - 24
+     - medium
+     - A configuration of kind models does not check that each row was run at
+       every corner, condition and mismatch sample that it names.
+     - ``tools/values_check.tcl`` reads the run's values.csv after every
+       ``signoff run`` in ``make check``.
+     - Tests values-1.1 to 1.6.

@@ -107,3 +107,55 @@ wake-up bench at 3.6 us had not finished after 62 CPU-minutes at typical. It
 now starts en at 50 ns, ends at 3.0 us, and reads the 1 MHz tone over half a
 period from about 0.38 us after the LO release, with a drift term in the fit,
 where the plan asked for a whole period. Its limit is 85 minutes.
+
+LNTA replica at the wrong drain voltage
+---------------------------------------
+
+The first LNTA drew 3.98 to 5.50 mA over the corners because its replica diode
+sat at its own gate voltage while the input device's drain sat at the cascode
+source, about 0.36 V at slow_cold. A replica under a cascode whose gate was at
+vdd, like the main cascode's, left that cascode in triode at typ and fast_hot
+(replica drain 0.49 V against 0.71 V), and fast_hot still drew 5.58 mA. Both
+cascode gates now come from a PMOS follower one Vgs above the replica gate,
+which puts the input device's drain at 0.36 to 0.41 V at every corner. A
+resistor in the replica's feed instead of the follower raised ib_lnta to
+0.95 V at slow_cold and starved the bias block's PMOS output (71 uA instead
+of 97 uA).
+
+Wide single-finger follower
+---------------------------
+
+A 32 um single-finger PMOS follower showed a 0.50 V threshold against 0.36 V
+for 4 um fingers, and the cascode gate moved up instead of down. Wide devices
+of the LNTA bias are now split into 4 um fingers.
+
+LNTA replica mismatch
+---------------------
+
+Two 4.1 um replica fingers gave 4.7% (typ) and 5.1% (slow_cold) current
+sigma over 100 seeds, above the 5% aimed at, because the kit's length
+mismatch adds about 2% at any width. Three fingers give 4.2% and 4.5%.
+
+Noise referred to the corner temperature
+----------------------------------------
+
+The noise bench took the 50 ohm source at the corner temperature, which adds
+T/290 - 1 to the noise factor (fast_hot read 4.31 dB for about 3.91 dB). The
+source resistor is now noiseless in the deck and the post-processing adds
+4kT0R at 290 K.
+
+Compression read before the poles settled, and a settled expansion
+-------------------------------------------------------------------
+
+The blocker bench read its -20 dBm window 200 to 300 ns after a 10 ns blocker
+step, while the 2 and 4 MHz poles were still 5 to 15% short of their final
+step, so a true compression of 1.00 dB read 0.82 dB on a synthetic two-pole
+signal. Each level (none, -20 dBm, -17 dBm) now runs its own pair on the same
+timeline from t = 0 and is read from 0.50 to 0.60 us. The settled runs still
+read an expansion at typ (old lo_core and LNTA, gear with trtol = 20): the
+gain without a blocker was 34.305 dB over 0.40 to 0.45 us and 34.307 dB over
+0.52 to 0.62 us, and the -20 dBm gain stood 0.30 to 0.34 dB above it in every
+window from 0.40 us on. The LNTA alone into 20 ohm compresses slightly under
+the -17 dBm blocker (0.12 dB at slow_cold), so the expansion arises in the
+mixer or at baseband. Its mechanism has not been isolated. The compression
+rows are judged as printed, with no exception for a negative figure.

@@ -1,11 +1,13 @@
 * kislo_rx: analog chain without the sequencer
 .include coils.spice
 
-* input match, choke and coupling, shared with the benches that rebuild the lnta's surroundings
+* input match, choke and coupling
 .param coil_lg=17.2n coil_ls=1.6n coil_ld=40n
 .param cdc_side=115e-6 cac_side=70e-6 cac_units=4
 
-.subckt kislo_rx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd vss
+* lnta with its match, choke and coupling capacitor, as the chain and the noise bench use it
+* gate and drain are ports only so that benches can probe them by their chain names
+.subckt lnta_input rf_in rf gate drain ib_lnta bias_en vdd vss
 
 * input match
 xcdc rf_in lg_in cap_cmim w={cdc_side} l={cdc_side} m=1
@@ -22,6 +24,17 @@ xld vdd drain coil l={coil_ld} q=10 f=942.5e6
 xcac rf drain cap_cmim w={cac_side} l={cac_side} m={cac_units}
 xcac_bottom drain vss cparasitic c=350f
 
+* wire loads
+xw_gate gate vss cparasitic c=20f
+xw_drain drain vss cparasitic c=30f
+xw_rf rf vss cparasitic c=20f
+.ends lnta_input
+
+.subckt kislo_rx rf_in lo2x_p lo2x_n iref bias_en tia_en lo_en bb_ip bb_in bb_qp bb_qn vdd vss
+
+* lnta
+xin rf_in rf gate drain ib_lnta bias_en vdd vss lnta_input
+
 * mixer and clock generator
 xlo lo2x_p lo2x_n bias_en lo_en rf bb0 bb90 bb180 bb270 vdd vss lo_core
 
@@ -33,9 +46,6 @@ xtia_q ti90 ti270 bb_qp bb_qn vcmo ib_tia_q tia_en vdd vss tia
 xbias iref bias_en vcmo ib_lnta ib_tia_i ib_tia_q vdd vss bias
 
 * wire loads
-xw_gate gate vss cparasitic c=20f
-xw_drain drain vss cparasitic c=30f
-xw_rf rf vss cparasitic c=20f
 xw_bb0 bb0 vss cparasitic c=40f
 xw_bb90 bb90 vss cparasitic c=40f
 xw_bb180 bb180 vss cparasitic c=40f

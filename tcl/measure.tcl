@@ -31,8 +31,8 @@ proc measure::read_waveforms {path} {
         }
         set index 0
         foreach word $words {
-            if {![string is double -strict $word]} {
-                error "$path line $row: '$word' is not a number"
+            if {![finite $word]} {
+                error "$path line $row: '$word' is not a finite number"
             }
             lset columns $index end+1 $word
             incr index
@@ -43,6 +43,17 @@ proc measure::read_waveforms {path} {
         dict set result [string tolower $name] $column
     }
     return $result
+}
+
+# nan and inf read as doubles in Tcl, so they are refused here
+proc measure::finite {word} {
+    if {![string is double -strict $word]} {
+        return 0
+    }
+    if {[catch {expr {abs($word) < Inf}} below]} {
+        return 0
+    }
+    return $below
 }
 
 proc measure::column {waves name} {
@@ -445,44 +456,6 @@ proc measure::interpolate {times integral index t} {
     return [expr {$i0 + ($i1 - $i0) * $share}]
 }
 
-# Reads one complex vector that wrdata wrote against frequency, with or without
-# a header line. Returns {frequencies reals imaginaries}.
-proc measure::read_complex {path} {
-    if {![file readable $path]} {
-        error "no spectrum file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] > 0 && ![string is double -strict [lindex [regexp -all -inline {\S+} [lindex $lines 0]] 0]]} {
-        set lines [lrange $lines 1 end]
-    }
-    if {[llength $lines] < 2} {
-        error "$path holds fewer than two points"
-    }
-    set frequencies {}
-    set reals {}
-    set imaginaries {}
-    set row 0
-    foreach line $lines {
-        incr row
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            error "$path point $row has [llength $words] fields, not 3"
-        }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                error "$path point $row: '$word' is not a number"
-            }
-        }
-        lassign $words f re im
-        lappend frequencies $f
-        lappend reals $re
-        lappend imaginaries $im
-    }
-    list $frequencies $reals $imaginaries
-}
-
 # One component of a third run less the offset that a reversed pair shows,
 # (first + second) / 2. The pair and the third run must share the offset.
 proc measure::less_offset {first second third key} {
@@ -497,4 +470,95 @@ proc measure::less_offset {first second third key} {
         lappend result [expr {$z - 0.5 * ($x + $y)}]
     }
     return $result
+}
+
+# A blocker reached the node when its tone stands at least ten times above the
+# same frequency without it, and above an absolute floor in volts.
+proc measure::blocker_present {loud quiet floor} {
+    if {$loud < $floor || $loud < 10.0 * $quiet} {
+        error "no blocker at the node: $loud V against $quiet V without it and a floor of $floor V"
+    }
+    return $loud
+}
+
+# loop gain by double injection
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    if {$scale == 0} {
+        error "division by a zero phasor"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+# Reads two complex vectors that wrdata wrote against frequency with
+# wr_singlescale set (frequency, then real and imaginary of each). Returns
+# {frequencies first second}, each vector a list of {real imaginary}.
+proc measure::read_complex_pair {path} {
+    if {![file readable $path]} {
+        error "no spectrum file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] > 0 && ![string is double -strict [lindex [regexp -all -inline {\S+} [lindex $lines 0]] 0]]} {
+        set lines [lrange $lines 1 end]
+    }
+    if {[llength $lines] < 2} {
+        error "$path holds fewer than two points"
+    }
+    set frequencies {}
+    set first {}
+    set second {}
+    set row 0
+    foreach line $lines {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 5} {
+            error "$path point $row has [llength $words] fields, not 5"
+        }
+        foreach word $words {
+            if {![finite $word]} {
+                error "$path point $row: '$word' is not a finite number"
+            }
+        }
+        lassign $words f ar ai br bi
+        lappend frequencies $f
+        lappend first [list $ar $ai]
+        lappend second [list $br $bi]
+    }
+    list $frequencies $first $second
+}
+
+# Return ratio from a voltage and a current injection at one break point
+# (Middlebrook). The voltage run gives the driven side's voltage against the
+# injected side's, Tv = -returned / injected; the current run gives the current
+# into the driven side against the injected current, Ti = returned / (injected -
+# returned). T = (Tv Ti - 1) / (Tv + Ti + 2). Each argument is a list of phasors.
+proc measure::double_injection {voltage_returned voltage_injected current_returned current_injected} {
+    set count [llength $voltage_returned]
+    if {$count == 0 || [llength $voltage_injected] != $count || [llength $current_returned] != $count || [llength $current_injected] != $count} {
+        error "double injection needs four equal lists of phasors"
+    }
+    set loop {}
+    foreach vr $voltage_returned vi $voltage_injected ir $current_returned ii $current_injected {
+        lassign [complex_divide $vr $vi] a b
+        set tv [list [expr {-$a}] [expr {-$b}]]
+        lassign $ii iir iii
+        lassign $ir irr iri
+        set ti [complex_divide $ir [list [expr {$iir - $irr}] [expr {$iii - $iri}]]]
+        lassign [complex_multiply $tv $ti] pr pi
+        lassign $tv tvr tvi
+        lassign $ti tir tii
+        lappend loop [complex_divide [list [expr {$pr - 1.0}] $pi] [list [expr {$tvr + $tir + 2.0}] [expr {$tvi + $tii}]]]
+    }
+    return $loop
 }

@@ -158,3 +158,42 @@ proc gate_wave {t edge flo vdd} {
     set phase [expr {fmod(($t - $edge) * $flo, 1.0)}]
     expr {$phase < 0.25 ? $vdd : 0.0}
 }
+
+# A loop of known return ratio T, broken where the driving side has impedance
+# ratio x = Zs/Zl to the driven side, as the raw phasors of a double injection:
+# {voltage_returned voltage_injected current_returned current_injected}, each a
+# list over frequencies. Tv = T (1 + x) + x, Ti = T (1 + 1/x) + 1/x.
+proc injected_loop {loop ratios injected} {
+    set vr {}
+    set vi {}
+    set ir {}
+    set ii {}
+    foreach t $loop x $ratios {
+        lassign $t tr ti
+        lassign $x xr xi
+        # Tv = T + T x + x
+        set tx [list [expr {$tr * $xr - $ti * $xi}] [expr {$tr * $xi + $ti * $xr}]]
+        set tvr [expr {$tr + [lindex $tx 0] + $xr}]
+        set tvi [expr {$ti + [lindex $tx 1] + $xi}]
+        lappend vr [list [expr {-$tvr * $injected}] [expr {-$tvi * $injected}]]
+        lappend vi [list $injected 0.0]
+        # Ti = T + (T + 1) / x, then the driven share Ti / (1 + Ti) of the injected current
+        set scale [expr {$xr * $xr + $xi * $xi}]
+        set qr [expr {(($tr + 1) * $xr + $ti * $xi) / $scale}]
+        set qi [expr {($ti * $xr - ($tr + 1) * $xi) / $scale}]
+        set tir [expr {$tr + $qr}]
+        set tii [expr {$ti + $qi}]
+        set dr [expr {1.0 + $tir}]
+        set scale [expr {$dr * $dr + $tii * $tii}]
+        set sr [expr {($tir * $dr + $tii * $tii) / $scale}]
+        set si [expr {($tii * $dr - $tir * $tii) / $scale}]
+        lappend ir [list [expr {$sr * $injected}] [expr {$si * $injected}]]
+        lappend ii [list $injected 0.0]
+    }
+    list $vr $vi $ir $ii
+}
+
+# impedance ratios that move with frequency, as a tia's output and feedback network do
+proc break_ratios {frequencies} {
+    lmap f $frequencies {list [expr {0.05 + 0.4 * $f / ($f + 3e7)}] [expr {0.2 * $f / ($f + 1e7)}]}
+}

@@ -18,11 +18,19 @@ test read_waveforms-1.2 {missing file fails} -body {
 
 test read_waveforms-1.3 {garbled number fails} -body {
     measure::read_waveforms [file join $here cases waves_garbled.txt]
-} -returnCodes error -match glob -result {*is not a number*}
+} -returnCodes error -match glob -result {*is not a finite number*}
 
 test read_waveforms-1.4 {short row fails} -body {
     measure::read_waveforms [file join $here cases waves_short_row.txt]
 } -returnCodes error -match glob -result {*has 2 fields, not 3*}
+
+test read_waveforms-1.7 {a nan sample fails} -body {
+    measure::read_waveforms [file join $here cases waves_nan.txt]
+} -returnCodes error -match glob -result {*'nan' is not a finite number*}
+
+test read_waveforms-1.8 {an infinite sample fails} -body {
+    measure::read_waveforms [file join $here cases waves_inf.txt]
+} -returnCodes error -match glob -result {*'-inf' is not a finite number*}
 
 test read_waveforms-1.6 {a header alone fails} -body {
     measure::read_waveforms [file join $here cases waves_header_only.txt]
@@ -31,6 +39,18 @@ test read_waveforms-1.6 {a header alone fails} -body {
 test read_waveforms-1.5 {unknown column fails} -body {
     measure::column [measure::read_waveforms [file join $here cases waves_small.txt]] out_q
 } -returnCodes error -match glob -result {no waveform named out_q*}
+
+test blocker_present-1.1 {a blocker ten times above its absence and above the floor} -body {
+    measure::blocker_present 0.06 0.001 5e-3
+} -result 0.06
+
+test blocker_present-1.2 {a blocker under ten times its absence fails} -body {
+    measure::blocker_present 0.06 0.007 5e-3
+} -returnCodes error -match glob -result {no blocker*}
+
+test blocker_present-1.3 {a blocker under the floor fails, however quiet its absence} -body {
+    measure::blocker_present 6e-17 0.0 5e-3
+} -returnCodes error -match glob -result {no blocker*}
 
 # mean and peak
 
@@ -141,6 +161,51 @@ test phase_margin-1.1 {two-pole loop with a known margin} -body {
     near [measure::phase_margin $frequencies $reals $imaginaries] [two_pole_margin 1000 1e3 1e6] 0.5
 } -result 1
 
+test double_injection-1.1 {a loop of known margin, broken between unequal impedances} -body {
+    lassign [two_pole_loop 300 1e4 5e6] frequencies reals imaginaries
+    set loop [lmap r $reals i $imaginaries {list $r $i}]
+    set raw [injected_loop $loop [break_ratios $frequencies] 2.0]
+    set found [measure::double_injection {*}$raw]
+    near [measure::phase_margin $frequencies [lmap p $found {lindex $p 0}] [lmap p $found {lindex $p 1}]] [two_pole_margin 300 1e4 5e6] 0.5
+} -result 1
+
+test double_injection-1.2 {the return ratio itself at every point} -body {
+    set loop {{40.0 -3.0} {2.0 -5.0} {-0.3 -0.6}}
+    set found [measure::double_injection {*}[injected_loop $loop {{0.1 0.0} {0.5 0.2} {2.0 -1.0}} 1.0]]
+    set error 0.0
+    foreach want $loop got $found {
+        set error [expr {max($error, hypot([lindex $want 0] - [lindex $got 0], [lindex $want 1] - [lindex $got 1]))}]
+    }
+    expr {$error < 1e-9}
+} -result 1
+
+test double_injection-1.3 {the voltage run alone overstates the margin here} -body {
+    lassign [two_pole_loop 300 1e4 5e6] frequencies reals imaginaries
+    set loop [lmap r $reals i $imaginaries {list $r $i}]
+    lassign [injected_loop $loop [break_ratios $frequencies] 1.0] vr vi
+    set voltage_only [lmap r $vr i $vi {measure::complex_divide [list [expr {-[lindex $r 0]}] [expr {-[lindex $r 1]}]] $i}]
+    set read [measure::phase_margin $frequencies [lmap p $voltage_only {lindex $p 0}] [lmap p $voltage_only {lindex $p 1}]]
+    expr {abs($read - [two_pole_margin 300 1e4 5e6]) > 2.0}
+} -result 1
+
+test double_injection-1.4 {lists of unequal length fail} -body {
+    measure::double_injection {{1 0}} {{1 0}} {{1 0}} {}
+} -returnCodes error -match glob -result {*four equal lists*}
+
+test read_complex_pair-1.1 {a five-column point with a nan fails} -body {
+    set path [file join [tcltest::temporaryDirectory] pair_nan.txt]
+    set channel [open $path w]
+    puts $channel " frequency returned returned injected injected"
+    puts $channel " 1e3 1 0 2 0"
+    puts $channel " 2e3 nan 0 2 0"
+    close $channel
+    measure::read_complex_pair $path
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test read_complex_pair-1.2 {a three-column file fails} -body {
+    measure::read_complex_pair [file join $here cases loop_named.txt]
+} -returnCodes error -match glob -result {*fields, not 5*}
+
 test phase_margin-1.2 {a sign slip in the return ratio fails} -body {
     lassign [two_pole_loop 1000 1e3 1e6] frequencies reals imaginaries
     set negated_r {}
@@ -153,16 +218,8 @@ test phase_margin-1.3 {a loop that never crosses fails} -body {
     measure::phase_margin {1 10 100} {50 40 30} {0 -1 -2}
 } -returnCodes error -match glob -result {*never falls through 1*}
 
-test read_complex-1.1 {header line is skipped} -body {
-    measure::read_complex [file join $here cases loop_named.txt]
-} -result {{1e3 1e6} {100 0.5} {-1 -0.5}}
-
-test read_complex-1.2 {a point with two fields fails} -body {
-    measure::read_complex [file join $here cases loop_short.txt]
-} -returnCodes error -match glob -result {*point 2 has 2 fields, not 3}
-
-test read_complex-1.3 {missing file fails} -body {
-    measure::read_complex [file join $here cases no_such_loop.txt]
+test read_complex_pair-1.3 {missing file fails} -body {
+    measure::read_complex_pair [file join $here cases no_such_loop.txt]
 } -returnCodes error -match glob -result {no spectrum file*}
 
 # reflection

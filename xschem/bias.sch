@@ -92,14 +92,14 @@ C {lab_pin.sym} 880 -200 0 0 {name=l38 lab=pbias}
 C {lab_pin.sym} 920 -170 0 1 {name=l39 lab=vcmo}
 C {lab_pin.sym} 920 -200 0 1 {name=l40 lab=vdd}
 T {20 uA into 30 kohm} 960 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M11 l=2u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M11 l=2u w=120u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.48p ad=3.48p ps=5.74u pd=5.74u}
+as=18.56p ad=17.4p ps=17.28u pd=8.7u}
 C {lab_pin.sym} 1220 -230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 lab=pbias}
 C {lab_pin.sym} 1220 -170 0 1 {name=l43 lab=ib_lnta}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 lab=vdd}
-T {50 uA, ratio 2.5} 1260 -220 0 0 0.2 0.2 {}
+T {300 uA, ratio 15} 1260 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1 w=1u l=117.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l45 lab=vcmo}
 C {lab_pin.sym} 900 30 0 1 {name=l46 lab=vss}

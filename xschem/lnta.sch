@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=drain}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=cascode}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {same size as M1; source near 0.36 V at slow_cold} 60 -220 0 0 0.2 0.2 {}
+T {same size as M1; source 0.36 to 0.41 V} 60 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=29p ad=27.84p ps=22.5u pd=13.92u}
@@ -31,22 +31,38 @@ C {sg13g2_pr/cap_cmim.sym} -200 100 0 0 {name=C1 model=cap_cmim w=30.5e-6 l=30.5
 C {lab_pin.sym} -200 70 0 1 {name=l9 lab=gate}
 C {lab_pin.sym} -200 130 0 1 {name=l10 lab=source}
 T {cex 1.4 pF; sets omega_T,eff for 80 mS} -160 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M3 l=0.13u w=12.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.609p ad=0.609p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 520 -30 0 1 {name=l11 lab=ib}
+as=2.378p ad=2.378p ps=5.26u pd=5.26u}
+C {lab_pin.sym} 520 -30 0 1 {name=l11 lab=replica_mid}
 C {lab_pin.sym} 480 0 0 0 {name=l12 lab=ib}
 C {lab_pin.sym} 520 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l14 lab=vss}
-T {replica of M1; ratio set for 4.7 mA from 50 uA} 560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R1 w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -230 0 1 {name=l15 lab=ib}
-C {lab_pin.sym} 400 -170 0 1 {name=l16 lab=gate}
-T {10 kohm; isolates the gate at RF} 440 -220 0 0 0.2 0.2 {}
+T {replica of M1, diode through M9; three 4.1u fingers, 1/15.6 of M1 centres 4.7 mA from 300 uA; 4.5% sigma at slow_cold} 560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M9 l=0.13u w=12.3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.378p ad=2.378p ps=5.26u pd=5.26u}
+C {lab_pin.sym} 520 -230 0 1 {name=l47 lab=ib}
+C {lab_pin.sym} 480 -200 0 0 {name=l48 lab=cascode}
+C {lab_pin.sym} 520 -170 0 1 {name=l49 lab=replica_mid}
+C {lab_pin.sym} 520 -200 0 1 {name=l50 lab=vss}
+T {replica of M2, same ratio; holds the replica drain at mid} 560 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R1 w=0.5u l=19.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -430 0 1 {name=l15 lab=ib}
+C {lab_pin.sym} 400 -370 0 1 {name=l16 lab=gate}
+T {10 kohm; isolates the gate at RF} 440 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 30 0 1 {name=l17 lab=ib}
 C {lab_pin.sym} 700 90 0 1 {name=l18 lab=vss}
 T {filters replica and ib noise} 740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M10 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.48p ad=2.32p ps=9.74u pd=1.16u}
+C {lab_pin.sym} 920 -230 0 1 {name=l51 lab=cascode}
+C {lab_pin.sym} 880 -200 0 0 {name=l52 lab=ib}
+C {lab_pin.sym} 920 -170 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 920 -200 0 1 {name=l54 lab=cascode}
+T {follower; cascode gates one pmos vgs above ib, so M9 holds the replica drain near mid at fast_hot; 16u in 4u fingers for a low vgs} 960 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.29p ad=0.29p ps=1.58u pd=1.58u}
@@ -63,18 +79,18 @@ C {lab_pin.sym} 280 300 0 0 {name=l24 lab=enb}
 C {lab_pin.sym} 320 330 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 320 300 0 1 {name=l26 lab=vss}
 T {cascode gate pull-down} 360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.58p ad=0.58p ps=2.58u pd=2.58u}
+as=0.29p ad=0.29p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 320 130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 280 160 0 0 {name=l28 lab=enb}
 C {lab_pin.sym} 320 190 0 1 {name=l29 lab=cascode}
 C {lab_pin.sym} 320 160 0 1 {name=l30 lab=vdd}
-T {cascode gate at vdd when enabled, at vss when not} 360 140 0 0 0.2 0.2 {}
+T {follower load, 0.3 to 24 uA; pulls the cascode gates near vdd at slow_cold, where the follower is off} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l31 lab=cascode}
 C {lab_pin.sym} 600 330 0 1 {name=l32 lab=vss}
-T {2 pF; rf ground for the cascode gate} 640 280 0 0 0.2 0.2 {}
+T {2 pF; rf ground for the cascode gates} 640 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 600 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.145p ad=0.145p ps=1.08u pd=1.08u}

@@ -141,7 +141,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M5 l=0.3u w=4u ng=1 m=16 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.16p ad=1.16p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 420 1530 0 1 {name=l65 lab=outp}
-C {lab_pin.sym} 380 1500 0 0 {name=l66 lab=pcm}
+C {lab_pin.sym} 380 1500 0 0 {name=l66 lab=pcmg}
 C {lab_pin.sym} 420 1470 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 420 1500 0 1 {name=l68 lab=vdd}
 T {mirrors the cmfb diode; carries the Rf and Rsh current too} 510 1480 0 0 0.2 0.2 {}
@@ -149,7 +149,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M7 l=0.3u w=4u ng=1 m=16 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.16p ad=1.16p ps=4.58u pd=4.58u}
 C {lab_pin.sym} 820 1530 0 1 {name=l69 lab=outn}
-C {lab_pin.sym} 780 1500 0 0 {name=l70 lab=pcm}
+C {lab_pin.sym} 780 1500 0 0 {name=l70 lab=pcmg}
 C {lab_pin.sym} 820 1470 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 820 1500 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M6 l=1u w=8u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X
@@ -244,18 +244,18 @@ C {lab_pin.sym} 820 3000 0 1 {name=l120 lab=vdd}
 T {output pmos off when disabled} 910 2980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=R7 w=2u l=15.16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1470 0 1 {name=l121 lab=inp}
-C {lab_pin.sym} 2000 1530 0 1 {name=l122 lab=outn}
+C {lab_pin.sym} 2000 1530 0 1 {name=l122 lab=fbn}
 T {Rf = 2 kohm} 2110 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=R8 w=2u l=15.16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1470 0 1 {name=l123 lab=inn}
-C {lab_pin.sym} 2400 1530 0 1 {name=l124 lab=outp}
+C {lab_pin.sym} 2400 1530 0 1 {name=l124 lab=fbp}
 C {sg13g2_pr/cap_cmim.sym} 2000 1800 0 0 {name=C5 model=cap_cmim w=57.68u l=57.68u m=4 spiceprefix=X}
 C {lab_pin.sym} 2000 1770 0 1 {name=l125 lab=inp}
-C {lab_pin.sym} 2000 1830 0 1 {name=l126 lab=outn}
+C {lab_pin.sym} 2000 1830 0 1 {name=l126 lab=fbn}
 T {Cf = 20 pF for the 4 MHz pole} 2110 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1800 0 0 {name=C6 model=cap_cmim w=57.68u l=57.68u m=4 spiceprefix=X}
 C {lab_pin.sym} 2400 1770 0 1 {name=l127 lab=inn}
-C {lab_pin.sym} 2400 1830 0 1 {name=l128 lab=outp}
+C {lab_pin.sym} 2400 1830 0 1 {name=l128 lab=fbp}
 C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R9 w=2u l=7.445u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2370 0 1 {name=l129 lab=inp}
 C {lab_pin.sym} 2000 2430 0 1 {name=l130 lab=vss}
@@ -287,3 +287,23 @@ C {lab_pin.sym} 2400 4230 0 1 {name=l146 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2800 4200 0 0 {name=C17 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2800 4170 0 1 {name=l147 lab=tail}
 C {lab_pin.sym} 2800 4230 0 1 {name=l148 lab=vss}
+C {vsource.sym} 2800 1500 0 0 {name=Vfbp value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 2800 1470 0 1 {name=l201 lab=fbp}
+C {lab_pin.sym} 2800 1530 0 1 {name=l202 lab=outp}
+C {isource.sym} 3000 1500 0 0 {name=Ifbp value="dc 0 ac 0"}
+C {lab_pin.sym} 3000 1470 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 3000 1530 0 1 {name=l204 lab=fbp}
+C {vsource.sym} 2800 1800 0 0 {name=Vfbn value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 2800 1770 0 1 {name=l205 lab=fbn}
+C {lab_pin.sym} 2800 1830 0 1 {name=l206 lab=outn}
+C {isource.sym} 3000 1800 0 0 {name=Ifbn value="dc 0 ac 0"}
+C {lab_pin.sym} 3000 1770 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 3000 1830 0 1 {name=l208 lab=fbn}
+C {vsource.sym} 2800 2100 0 0 {name=Vcm value="dc 0 ac 0" savecurrent=false}
+C {lab_pin.sym} 2800 2070 0 1 {name=l209 lab=pcmg}
+C {lab_pin.sym} 2800 2130 0 1 {name=l210 lab=pcm}
+C {isource.sym} 3000 2100 0 0 {name=Icm value="dc 0 ac 0"}
+C {lab_pin.sym} 3000 2070 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 3000 2130 0 1 {name=l212 lab=pcmg}
+T {zero-volt and zero-amp probes where the stability bench breaks the loops;
+a short and an open in every other run} 3100 1480 0 0 0.2 0.2 {}

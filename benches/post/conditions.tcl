@@ -1,9 +1,13 @@
-# bench conditions, read from the include that the decks use
+# bench conditions, read from the includes that the decks use
 
 set conditions_path [file join [file dirname [file normalize [info script]]] .. conditions.spice]
 
 proc bench_conditions {} {
-    set path $::conditions_path
+    parameters $::conditions_path
+}
+
+# plain-number .param lines of one include, as a dict
+proc parameters {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -11,7 +15,7 @@ proc bench_conditions {} {
     foreach line [split $text \n] {
         if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![string is double -strict $value]} {
-                error "conditions.spice: $name = $value is not a plain number"
+                error "[file tail $path]: $name = $value is not a plain number"
             }
             dict set found $name $value
         }

@@ -29,6 +29,7 @@ foreach channel {out_i out_q} {
 # supply power over the read window of the first run
 set supply [measure::column $waves(0) supply_i]
 set power [expr {$vdd * [measure::mean $time(0) $supply $conv_from $conv_stop] * 1e3}]
+set lnta [expr {1e3 * [measure::mean $time(0) [measure::column $waves(0) lnta_i] $conv_from $conv_stop]}]
 
 # reflection at the port at the lo frequency
 set frequencies [list $flo [expr {$flo + $foffset}]]
@@ -41,6 +42,7 @@ measure::figure gain_q_db [lindex $gains 1]
 measure::figure gain_db [measure::smallest $gains]
 measure::figure rejection_db [measure::smallest $rejections]
 measure::figure power_mw $power
+measure::figure lnta_ma $lnta
 measure::figure s11_db $reflection
 measure::figure phase_edge_ns [expr {$edge * 1e9}]
 

@@ -8,14 +8,19 @@ set load 110.0
 # baseband node of a pair, which is the floating current that the tia sees
 set mixer [expr {sqrt(2.0) / (2.0 * 3.14159265358979)}]
 
+# the deck's source is noiseless, so its 290 K noise is added here
+set source_noise [expr {4.0 * $boltzmann * $reference * $source}]
+
 set lnta [load_run lnta_noise]
-set out [lindex [measure::column $lnta onoise_spectrum] 0]
 set in [lindex [measure::column $lnta inoise_spectrum] 0]
-set lnta_factor [expr {$in * $in / (4.0 * $boltzmann * $reference * $source)}]
+set lnta_factor [expr {1.0 + $in * $in / $source_noise}]
 
 # source noise as current into the mixer, against the tia's input noise current
-set gain [expr {$out / $in / $load}]
-set source_current [expr {4.0 * $boltzmann * $reference * $source * $gain * $gain}]
+set gain [lindex [measure::column [load_run lnta_gain] gain] 0]
+if {!($gain > 0)} {
+    error "lnta gain is $gain"
+}
+set source_current [expr {$source_noise * pow($gain / $load, 2)}]
 set tia [load_run tia_noise]
 set tia_current [lindex [measure::column $tia inoise_spectrum] 0]
 

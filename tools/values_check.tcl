@@ -1,0 +1,132 @@
+# Fails when a sign-off run's values.csv lacks a row that the limits ask for at
+# one of its corners, conditions or mismatch samples, or holds a value that is no
+# number. Kind models checks none of these. Rows that signoff/pending lists as
+# having no bench yet are skipped, and named as skipped.
+
+lassign $argv limits config pending values
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh tools/values_check.tcl LIMITS.toml CONFIG.toml PENDING VALUES.csv"
+    exit 2
+}
+foreach path [list $limits $config $pending $values] {
+    if {![file readable $path]} {
+        puts stderr "no file $path"
+        exit 1
+    }
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the tables of one kind, as the text of each
+proc tables {text kind} {
+    set found {}
+    set starts [regexp -all -inline -indices "\\\[\\\[$kind\\\]\\\]" $text]
+    foreach block $starts {
+        set rest [string range $text [lindex $block 1]+1 end]
+        set next [string first {[[} $rest]
+        lappend found [expr {$next >= 0 ? [string range $rest 0 $next-1] : $rest}]
+    }
+    return $found
+}
+
+proc key {table name {default ""}} {
+    if {[regexp "(?n)^$name\\s*=\\s*(.+?)\\s*$" $table -> value]} {
+        return $value
+    }
+    return $default
+}
+
+proc words {value} {
+    regexp -all -inline {[-\w.]+} $value
+}
+
+set corners {}
+foreach table [tables [slurp $limits] corner] {
+    lappend corners [string trim [key $table name] \"]
+}
+set benches {}
+foreach table [tables [slurp $config] bench] {
+    lappend benches [string trim [key $table name] \"]
+}
+set unbuilt {}
+foreach line [split [slurp $pending] \n] {
+    if {[regexp {^\S+:spec:(\S+)\s} $line -> row]} {
+        lappend unbuilt $row
+    }
+}
+
+# values by row and where
+set channel [open $values r]
+gets $channel header
+if {$header ne "row,where,value,unit,netlist"} {
+    puts stderr "$values: unexpected header '$header'"
+    exit 1
+}
+set count 0
+while {[gets $channel line] >= 0} {
+    lassign [split $line ,] row where value
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        puts stderr "$values: '$line' holds no finite number"
+        exit 1
+    }
+    lappend seen($row) $where
+    incr count
+}
+close $channel
+
+set missing {}
+set skipped {}
+set checked 0
+foreach table [tables [slurp $limits] spec] {
+    set name [string trim [key $table name] \"]
+    set bench [lindex [split [string trim [key $table figure] \"] .] 0]
+    if {$bench ni $benches} {
+        if {$name in $unbuilt} {
+            lappend skipped $name
+            continue
+        }
+        lappend missing "$name: its bench $bench is neither configured nor pending"
+        continue
+    }
+    set wanted [words [key $table corners]]
+    if {$wanted eq ""} {
+        set wanted $corners
+    }
+    set samples [key $table samples 0]
+    set temps {}
+    if {[regexp {temp\s*=\s*(\[[^\]]*\]|[-\d.]+)} [key $table at] -> temp]} {
+        set temps [words $temp]
+    }
+    foreach corner $wanted {
+        set places [expr {$temps eq "" ? [list $corner] : [lmap temp $temps {string cat "$corner temp=" $temp}]}]
+        foreach place $places {
+            set have [expr {[info exists seen($name)] ? $seen($name) : {}}]
+            if {$samples > 0} {
+                set found [llength [lsearch -all -glob $have "$place sample *"]]
+                if {$found < $samples} {
+                    lappend missing "$name at $place: $found of $samples mismatch samples"
+                }
+            } elseif {$place ni $have} {
+                lappend missing "$name at $place"
+            }
+            incr checked
+        }
+    }
+}
+
+puts "values.csv: $count values, $checked row places checked"
+if {$skipped ne ""} {
+    puts "skipped, no bench yet (signoff/pending): [join $skipped {, }]"
+}
+if {$missing ne ""} {
+    puts "missing from $values:"
+    foreach line $missing {
+        puts "  $line"
+    }
+    exit 1
+}
