@@ -37,7 +37,7 @@
 * the difference of two windows of wake_read, half a tone period apart, the later one
 * ending at wake_stop and the earlier one starting at least wake_hold after the release
 .param wake_en=20e-9
-.param wake_stop=3.3e-6
+.param wake_stop=3.25e-6
 .param wake_read=0.25e-6
 .param wake_hold=0.4e-6
 .param fref=26e6

@@ -4,8 +4,10 @@ kislo conversion gain and 20 MHz rejection
 .param phase=0
 .csparam conv_stop={conv_stop}
 
-* gear from the configuration; trtol = 20 halves its cost
-.option trtol=20
+* gear from the configuration; trtol = 10 read gain and rejection within
+* 0.05 dB of gear with reltol = 1e-4 at fast_hot, where trtol = 20 read the
+* rejection 0.21 dB high
+.option trtol=10
 
 .include rails.spice
 .include lo_drive.spice

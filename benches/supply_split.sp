@@ -14,13 +14,7 @@ vcore vdd_core 0 dc {vdd} sin({vdd} {ripple} {fsupply})
 rsrc rf_in 0 50
 
 * kislo_rx, with lo_core's supply pin taken apart
-xcdc rf_in lg_in cap_cmim w={cdc_side} l={cdc_side} m=1
-xlg lg_in gate coil l={coil_lg} q=10 f=942.5e6
-xls source 0 coil l={coil_ls} q=10 f=942.5e6
-xlnta gate source drain ib_lnta bias_en vdd 0 lnta
-xld vdd drain coil l={coil_ld} q=10 f=942.5e6
-xcac rf drain cap_cmim w={cac_side} l={cac_side} m={cac_units}
-xcac_bottom drain 0 cparasitic c=350f
+xin rf_in rf gate drain ib_lnta bias_en vdd 0 lnta_input
 xlo lo2x_p lo2x_n bias_en lo_en rf bb0 bb90 bb180 bb270 vdd_core 0 lo_core
 xbb bb0 bb90 bb180 bb270 ti0 ti90 ti180 ti270 0 bbfilter
 xtia_i ti0 ti180 bb_ip bb_in vcmo ib_tia_i tia_en vdd 0 tia
@@ -28,9 +22,6 @@ xtia_q ti90 ti270 bb_qp bb_qn vcmo ib_tia_q tia_en vdd 0 tia
 xbias iref bias_en vcmo ib_lnta ib_tia_i ib_tia_q vdd 0 bias
 
 * wire loads as in kislo_rx
-xw_gate gate 0 cparasitic c=20f
-xw_drain drain 0 cparasitic c=30f
-xw_rf rf 0 cparasitic c=20f
 xw_bb0 bb0 0 cparasitic c=40f
 xw_bb90 bb90 0 cparasitic c=40f
 xw_bb180 bb180 0 cparasitic c=40f

@@ -3,7 +3,9 @@ kislo wake-up from power-down with a -20 dBm blocker
 .include ../spice/kislo.spice
 .csparam wake_stop={wake_stop}
 
-.option method=trap trtol=20
+* the sequencer's transistors add no time points but about 70% of the work at
+* each, so the sparse matrix goes to klu, about a fifth faster here
+.option method=trap trtol=20 klu
 
 .include rails.spice
 .include lo_drive.spice

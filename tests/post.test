@@ -174,9 +174,10 @@ test powerdown-1.1 {mean currents in microamps} -body {
     set rows {}
     # a refclk-rate ripple averages out over the two-period window
     foreach t [bench_times $pd_stop 0 0.2e-9 0.2e-9] {
-        lappend rows [list $t 4.2e-6 0.1e-6 0.3e-6 [expr {1.5e-6 + 0.5e-6 * sin(2 * $pi * $fref * $t)}] 0.2e-6]
+        set clock [expr {fmod($t * $fref, 1.0) < 0.5 ? 0.0 : 1.2}]
+        lappend rows [list $t 4.2e-6 0.1e-6 0.3e-6 [expr {1.5e-6 + 0.5e-6 * sin(2 * $pi * $fref * $t)}] 0.2e-6 0.6e-6 $clock]
     }
-    write_waves [file join $folder powerdown.txt] {time total bias lnta lo_core tias} $rows
+    write_waves [file join $folder powerdown.txt] {time total bias lnta lo_core tias logic clock} $rows
     lassign [run_post powerdown $folder] status figures
     list $status [format %.2f [dict get $figures idd_ua]] [format %.2f [dict get $figures idd_lo_core_ua]]
 } -result {ok 4.20 1.50}
@@ -195,7 +196,7 @@ proc wakeup_folder {name tau bump_at gain_i gain_q} {
     global pi fwanted foffset wake_en wake_stop emf_wanted
     set folder [fresh_folder $name]
     set port [expr {$emf_wanted / 2}]
-    set lo_at 2.2e-6
+    set lo_at 2.08e-6
     set rows {}
     foreach t [bench_times $wake_stop 0 2e-9 2e-9] {
         set rise [expr {$t < $wake_en ? 0.0 : 1 - exp(-($t - $wake_en) / $tau)}]
@@ -216,7 +217,7 @@ test wakeup-1.1 {settling from a known time constant, margin to the lo release, 
     lassign [run_post wakeup [wakeup_folder wakeup_a 100e-9 10.0 54.0 45.0]] status figures
     set expected [expr {100e-3 * log(100.0)}]
     list $status [near [dict get $figures settle_us] $expected 0.01] \
-        [near [dict get $figures lo_margin_us] [expr {(2.2e-6 - $wake_en) * 1e6 - $expected}] 0.01] \
+        [near [dict get $figures lo_margin_us] [expr {(2.08e-6 - $wake_en) * 1e6 - $expected}] 0.01] \
         [format %.2f [dict get $figures gain_db]] [format %.2f [dict get $figures drain_peak_v]]
 } -result [list ok 1 1 [format %.2f [expr {20 * log10(45.0)}]] 1.50]
 

@@ -51,7 +51,7 @@ test sequencer-powerdown-1.3 {a run without the logic's supply fails} -body {
 
 # wake-up: each node settles from en with its own time constant, the rf node
 # steps by 3% for 100 ns at the lo release, the tone and beat start there
-set wake_lo 2.11e-6
+set wake_lo 2.08e-6
 set wake_taus {vcmo 80e-9 lnta_gate 200e-9 cm_in_i 150e-9 cm_in_q 300e-9 cm_out_i 100e-9 cm_out_q 120e-9 rf 150e-9}
 set wake_levels {vcmo 0.6 lnta_gate 0.55 cm_in_i 0.2 cm_in_q 0.2 cm_out_i 0.6 cm_out_q 0.6 rf 0.2}
 set wake_columns {time out_i out_q cm_out_i cm_out_q cm_in_i cm_in_q rf vcmo lnta_gate drain enable lo_enable}

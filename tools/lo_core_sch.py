@@ -13,18 +13,18 @@ INNER = 0.38
 
 # sizes in um, all at l = 0.13 um
 SIZE = {
-    "first_p": 6, "first_n": 8,
-    "clock_p": 12, "clock_n": 6,
-    "window_p": 18, "window_n": 3,
-    "sync_clock_p": 4, "sync_clock_n": 2,
+    "first_p": 14, "first_n": 8, "enable_p": 2,
+    "clock_p": 8, "clock_n": 10,
+    "window_p": 12, "window_n": 8,
+    "sync_clock_p": 8, "sync_clock_n": 2,
     "latch_p": 6, "latch_n": 4,
     "keep_p": 0.5, "keep_n": 0.3,
     "clear_p": 0.5, "clear_n": 0.5,
     "flop_p": 1, "flop_n": 0.5, "flop_fast_p": 6, "flop_fast_n": 4,
-    "hold_p": 8, "hold_n": 8, "hold_b_p": 2, "hold_b_n": 1,
-    "gate_hold_p": 8, "gate_clock_p": 5, "gate_data_p": 1,
-    "gate_clock_n": 5, "gate_data_n": 5, "gate_hold_n": 1,
-    "first_drive_p": 6, "first_drive_n": 5,
+    "hold_p": 8, "hold_n": 16, "hold_b_p": 2, "hold_b_n": 1,
+    "gate_hold_p": 8, "gate_clock_p": 8, "gate_data_p": 1,
+    "gate_clock_n": 8, "gate_data_n": 8, "gate_hold_n": 1,
+    "first_drive_p": 9, "first_drive_n": 7,
     "second_drive_p": 16, "second_drive_n": 10,
     "driver_p": 48, "driver_n": 28,
     "switch": 176,
@@ -219,7 +219,7 @@ def flop(sheet, x, y, name, data, out, fast=False):
         column += 700
     inner_p, inner_n = (2, 1) if fast else (w_p, w_n)
     sheet.inverter(column, y, "m" + name, inner_p, inner_n, "mb" + name, "m" + name, [None, None])
-    sheet.inverter(column + 520, y, "q" + name, *((4, 3) if fast else (w_p, w_n)), out, "q" + name, [None, None])
+    sheet.inverter(column + 520, y, "q" + name, *((8, 4) if fast else (w_p, w_n)), out, "q" + name, [None, None])
 
 
 def phase_slice(sheet, x, y, phase, clock, data):
@@ -232,9 +232,9 @@ def phase_slice(sheet, x, y, phase, clock, data):
         ("rail", "vdd"),
         ("p", "MPgh%d" % phase, SIZE["gate_hold_p"], "hold", note("series hold, wide so the pulse ends fast")),
         ("tap", "split"),
-        ("p", "MPgc%d" % phase, SIZE["gate_clock_p"], clock, note("window fall ends the pulse")),
+        ("p", "MPgc%d" % phase, SIZE["gate_clock_p"], clock, note("window fall ends the pulse, wide against mismatch")),
         ("tap", "out"),
-        ("n", "MNgc%d" % phase, SIZE["gate_clock_n"], clock, note("window rise starts the pulse, late input at the output")),
+        ("n", "MNgc%d" % phase, SIZE["gate_clock_n"], clock, note("window rise starts the pulse, late input at the output, wide against mismatch")),
         ("n", "MNgd%d" % phase, SIZE["gate_data_n"], data, note("equal to the clock device so the stack is symmetric")),
         ("rail", "vss")])
     sx, sy = points["split"]
@@ -259,7 +259,7 @@ def phase_slice(sheet, x, y, phase, clock, data):
     chain_y = oy - 80
     sheet.link(pre, (x1 - 20, oy))
     sheet.inverter(x1, chain_y, "a%d" % phase, SIZE["first_drive_p"], SIZE["first_drive_n"], None, None,
-                   [note("fanout 3"), note("fanout 3")])
+                   [note("fanout 2, wide against mismatch"), note("fanout 2")])
     x2 = x1 + 520
     sheet.wire(x1 + 20, oy, x2 - 20, oy)
     sheet.label(x1 + 20, oy, "a%d" % phase)
@@ -305,7 +305,7 @@ def main(path):
         y = row * 700
         points = sheet.column(0, y - 200, [
             ("rail", "vdd"), ("tap", "top"),
-            ("p", "MPin" + side, SIZE["first_p"], source, "drives the clock, sync and window gates" if side == "p" else "same as the p side"),
+            ("p", "MPin" + side, SIZE["first_p"], source, "rise sets a window edge, wide against mismatch" if side == "p" else "same as the p side"),
             ("tap", "out"),
             ("n", "MNin" + side, SIZE["first_n"], source, None),
             ("n", "MNen" + side, SIZE["first_n"], "bias_en", "bias_en low blocks the 2xLO" if side == "p" else None),
@@ -313,7 +313,8 @@ def main(path):
         ox, oy = points["out"]
         sheet.wire(ox, oy, ox + 480, oy)
         sheet.wire(ox + 480, oy, ox + 480, oy - 20)
-        sheet.mos("p", "MPen" + side, 480, oy - 50, SIZE["first_p"], "bias_en", "vdd", None)
+        sheet.mos("p", "MPen" + side, 480, oy - 50, SIZE["enable_p"], "bias_en", "vdd",
+                  "holds ckb high in power-down only" if side == "p" else None)
         sheet.wire(ox + 480, oy - 80, ox + 480, oy - 100)
         sheet.label(ox + 480, oy - 100, "vdd")
         clock_bar = "ckb_" + side
@@ -321,7 +322,7 @@ def main(path):
         sheet.label(ox + 700, oy, clock_bar)
         sheet.inverter(1100, oy - 80, "ck" + side, SIZE["clock_p"], SIZE["clock_n"], clock_bar, "ck_" + side,
                        ["four latch clock devices and one window gate" if side == "p" else "same load as ck_p",
-                        "rise and fall alike" if side == "p" else None])
+                        "fall sets a window edge, wide against mismatch" if side == "p" else None])
         sheet.capacitor("cap_cpara", "Cwck" + side, 1240, oy + 200, "15f", "ck_" + side, "vss", "clock route")
         other = "n" if side == "p" else "p"
         window = sheet.column(2300, oy - 240, [
@@ -329,9 +330,10 @@ def main(path):
             ("p", "MPwa" + other, SIZE["window_p"], "ck_" + side,
              "window clock: high only while ck_%s and ckb_%s are both low" % (side, other)),
             ("p", "MPwb" + other, SIZE["window_p"], "ckb_" + other,
-             "one inverter of gap between windows at every corner" if side == "p" else None),
+             "narrow, so that w_n opens well after the hold release" if side == "p" else None),
             ("tap", "out"),
-            ("n", "MNwa" + other, SIZE["window_n"], "ck_" + side, None),
+            ("n", "MNwa" + other, SIZE["window_n"], "ck_" + side,
+             "window fall ends the pulse, wide against mismatch" if side == "p" else None),
             ("rail", "vss")])
         wx, wy = window["out"]
         sheet.wire(wx, wy, wx + 480, wy)
@@ -343,7 +345,7 @@ def main(path):
         sheet.label(wx + 640, wy, "w_" + other)
         sheet.capacitor("cap_cpara", "Cww" + other, wx + 700, wy + 200, "15f", "w_" + other, "vss", "window route")
         sheet.inverter(1700, oy - 80, "ks" + side, SIZE["sync_clock_p"], SIZE["sync_clock_n"], clock_bar, "ks_" + side,
-                       ["keeps the flops off the phase clocks" if side == "p" else "same as ks_p", None])
+                       ["keeps the flops off the phase clocks, early ks_p rise for the hold release" if side == "p" else "same as ks_p", None])
 
     sheet.inverter(3600, -200, "enb", 2, 1, "bias_en", "bias_en_b", ["header gate only", None])
 
@@ -353,7 +355,7 @@ def main(path):
     flop(sheet, 0, 1400, "1", "lo_en", "qb1")
     flop(sheet, 0, 2000, "2", "q1", "qb2", fast=True)
     sheet.inverter(4400, 1400, "hold", SIZE["hold_p"], SIZE["hold_n"], "q2", "hold",
-                   ["static: a flop node is held weakly for half of each period", "four phase gates, divider enable"])
+                   ["static: a flop node is held weakly for half of each period", "four phase gates and divider enable, fast fall ahead of w_n"])
     sheet.inverter(4400, 2000, "holdb", SIZE["hold_b_p"], SIZE["hold_b_n"], "hold", "hold_b",
                    ["slave enable and one clear", None])
 

@@ -54,8 +54,9 @@ foreach table [tables [slurp $config] bench] {
     lappend benches [string trim [key $table name] \"]
 }
 set unbuilt {}
+set configuration [file rootname [file tail $config]]
 foreach line [split [slurp $pending] \n] {
-    if {[regexp {^\S+:spec:(\S+)\s} $line -> row]} {
+    if {[regexp {^([^:\s]+):spec:(\S+)\s} $line -> owner row] && $owner eq $configuration} {
         lappend unbuilt $row
     }
 }
