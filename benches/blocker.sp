@@ -5,8 +5,8 @@ kislo wanted-signal compression under a 20 MHz blocker
 .param emf_blocker={level == 0 ? 0 : level == 1 ? emf_20dbm : emf_17dbm}
 .csparam blk_stop={blk_stop}
 
-* gear keeps the trapezoidal wander out of the offset
-.option trtol=20
+* gear at the configuration's tolerances: trtol = 20 read a 0.33 dB expansion
+* at -20 dBm that gear with reltol = 1e-4 does not show
 
 .include rails.spice
 .include lo_drive.spice

@@ -4,13 +4,8 @@ kislo noise figure estimate from .noise
 .csparam flo_point={flo}
 .csparam fwanted_point={fwanted}
 
-* supplies
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
-
-* bias
-iiref vbench iref 20u
-riref vbench iref 1meg
+.include rails.spice
+.include reference.spice
 xbias iref vdd vcmo ib_lnta ib_tia_i ib_tia_q vdd 0 bias
 
 * lnta into the mixer's in-band impedance
@@ -26,12 +21,7 @@ iin bb180 bb0 dc 0 ac 1
 xbb bb0 bb90 bb180 bb270 ti0 ti90 ti180 ti270 0 bbfilter
 xtia_i ti0 ti180 bb_ip bb_in vcmo ib_tia_i vdd vdd 0 tia
 xtia_q ti90 ti270 bb_qp bb_qn vcmo ib_tia_q vdd vdd 0 tia
-cip bb_ip 0 1p
-cin bb_in 0 1p
-cqp bb_qp 0 1p
-cqn bb_qn 0 1p
-ri bb_ip bb_in 20k
-rq bb_qp bb_qn 20k
+.include loads.spice
 
 .control
 set wr_vecnames
