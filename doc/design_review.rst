@@ -99,7 +99,9 @@ named in the datasheet.
        52 ohm at the blocker and swings 153 mV.
      - 40 pF of shunt MIM at each baseband node, 60 pF across each pair.
      - The blocker bench prints drain_swing_mv. The planted fault Cb units
-       must fail rejection_20mhz.
+       must fail the project's own row baseband_rejection (an .ac of the
+       poles and TIAs), which reads 14 to 17 dB with the fault against 31 to
+       36 dB without it.
    * - 10
      - high
      - No bench measured the 50 ohm match, and the gain's input voltage was
@@ -155,7 +157,9 @@ named in the datasheet.
        where it reads the bench's figures within 0.2 dB of the reference at
        typ and fast_hot.
      - ``tools/reference.tcl`` (``make reference``), with the comparisons
-       recorded in the README.
+       recorded in the README. Conversion moved to gear with trtol = 10 and
+       the blocker to gear at the default tolerances, whose faster settings
+       read 0.21 dB (rejection) and 0.33 dB (compression) off the reference.
    * - 15
      - medium
      - Compression read before the baseband poles settled. The -20 dBm window
@@ -165,7 +169,9 @@ named in the datasheet.
        read from 0.50 to 0.60 us, where a two-pole response at 2 and 4 MHz
        is within 0.05 dB of its final value.
      - Post-processing test blocker-1.5. The compression rows are judged as
-       printed by signoff, with no exception for a negative figure.
+       printed by signoff, with no exception for a negative figure. The
+       expansion that the first settled runs still read was an integration
+       error (doc/failures.rst).
    * - 16
      - medium
      - The noise figure referred the 50 ohm source to the corner temperature,

@@ -144,18 +144,123 @@ T/290 - 1 to the noise factor (fast_hot read 4.31 dB for about 3.91 dB). The
 source resistor is now noiseless in the deck and the post-processing adds
 4kT0R at 290 K.
 
-Compression read before the poles settled, and a settled expansion
--------------------------------------------------------------------
+Compression read before the poles settled
+-----------------------------------------
 
 The blocker bench read its -20 dBm window 200 to 300 ns after a 10 ns blocker
 step, while the 2 and 4 MHz poles were still 5 to 15% short of their final
 step, so a true compression of 1.00 dB read 0.82 dB on a synthetic two-pole
 signal. Each level (none, -20 dBm, -17 dBm) now runs its own pair on the same
-timeline from t = 0 and is read from 0.50 to 0.60 us. The settled runs still
-read an expansion at typ (old lo_core and LNTA, gear with trtol = 20): the
-gain without a blocker was 34.305 dB over 0.40 to 0.45 us and 34.307 dB over
-0.52 to 0.62 us, and the -20 dBm gain stood 0.30 to 0.34 dB above it in every
-window from 0.40 us on. The LNTA alone into 20 ohm compresses slightly under
-the -17 dBm blocker (0.12 dB at slow_cold), so the expansion arises in the
-mixer or at baseband. Its mechanism has not been isolated. The compression
-rows are judged as printed, with no exception for a negative figure.
+timeline from t = 0 and is read from 0.50 to 0.60 us.
+
+An expansion made by the integration
+------------------------------------
+
+The settled blocker runs at typ (first lo_core and LNTA, gear with
+trtol = 20) still read the -20 dBm gain 0.30 to 0.34 dB above the gain
+without a blocker, in every read window from 0.40 us on. The same deck with
+gear and reltol = 1e-4 read a compression of -0.004 dB, and the gain itself
+0.36 dB higher. The trapezoidal rule at trtol = 20 read -0.44 dB, gear at
+trtol = 10 read -0.06 dB and gear at the default tolerances +0.02 dB. The
+expansion was the step control's error, which grows with the blocker's edges
+at the switches. The blocker deck now runs gear at the configuration's
+tolerances, at 1.5 times the cost of trtol = 20.
+
+Rejection high at fast_hot with trtol = 20
+------------------------------------------
+
+The conversion deck at gear with trtol = 20 read the 20 MHz rejection at
+fast_hot 0.21 dB above gear with reltol = 1e-4, and the gains 0.16 to
+0.19 dB high (first lo_core and LNTA). With trtol = 10 the differences fell to
+0.02 to 0.05 dB at 1.2 times the cost, and the deck now uses it.
+
+Phases that overlapped or lost pulses
+-------------------------------------
+
+The first matched lo_core avoided overlap with weak devices on the rising path
+of each driver. At slow_cold this gave 134 ps of skew against 27 ps at typ,
+and with a slow three-stack latch the pulses narrowed until one was lost every
+few periods. The kit buffers also hold the 2xLO high for 272 ps of a 265 ps
+half period at typ, which the clock inverters stretch to 301 ps, so a gate
+that takes a clock level and a divider output overlaps its neighbour. The
+non-overlap now comes from window clocks, each a NOR that is high only while
+the other side is low, and the driver taper is balanced.
+
+Late hold release
+-----------------
+
+Minimum-size synchroniser flops ended the phase hold 200 ps after the clock
+edge at slow_cold. At typ the release fell in phase 0's window, so phase 0
+ran on out of the hold in 8 of 8 start-up runs, and at slow_cold phase 0
+overlapped the end of phase 270 by 7.6 ps. A wider slave, stronger
+synchroniser clocks and a static hold buffer end the hold early in phase
+270's window. Widening the window clocks later (below) moved the w_n window
+50 ps earlier, and start-up began on phase 90 in 8 of 8 releases at slow_hot.
+A 16 um hold inverter, an 8/4 um flop output inverter and an 8 um ks_p
+pull-up restored phase 0 as the first phase at every corner.
+
+I/Q width offset
+----------------
+
+Phases 0 and 180 were 1.8 to 3 ps wider than 90 and 270, because the hold came
+straight from a flop node held only weakly for half of each period, and the
+phase gate's data PMOS turned on 18 ps after the window closed. A static hold
+buffer and a 1 um data PMOS cut the offset to 0.3 to 0.7 ps.
+
+Phase widths spread by mismatch
+-------------------------------
+
+With five mismatch samples at slow_cold the width spread reached 13.4 ps
+against the 10 ps of phase_matching. A window's width is the difference of two
+clock edges, so the 6 um NAND pull-up counted twice and the 6 um clock inverter
+pull-down once, at a fanout near 7 with 80 ps edges. Phases 90 and 270, which
+share w_p, moved most. The NAND pull-up, the clock inverter pull-down, the
+window NOR, the phase gates' clock devices and the first driver stage were
+widened, and the worst of five samples fell to 7.1 ps (3.6 ps at fast_hot).
+The mismatched kit buffers that drive lo2x_p and lo2x_n put 1 to 4 ps of it
+into the window difference.
+
+Operating point lost at a buffer input
+--------------------------------------
+
+With mismatch at slow_cold, two of twenty phases runs found no operating
+point, with the trouble at the first node of a bench 2xLO buffer. The 2xLO
+sines started at half supply, the buffers' highest-gain point. They now start
+at the rails.
+
+Ports joined by synthesis
+-------------------------
+
+Yosys made ready and lo_en one net, and the first synchroniser flop took a
+constant D. A SPICE subcircuit cannot join two ports without a device, so the
+synthesis script inserts a kit buffer on ready and a tie-high cell on the
+constant.
+
+Power-down post-processing looped
+---------------------------------
+
+Searching for the next refclk edge from the last crossing found that crossing
+again, forever. The search now restarts half a refclk period later.
+
+Wake-up bench over its CPU budget
+---------------------------------
+
+With the sequencer as 30 kit cells (about 420 transistors) the typical
+wake-up run took 74 CPU-minutes for 76,559 time points. The logic adds no
+points, but replacing it by resistors in a 150 ns sample cut the CPU time
+from 110 to 34 s at the same points, so it is about 70% of the work at each
+point. reltol = 3e-3 with a 100 ps step limit took 46 CPU-minutes but moved
+the gain (29.9 and 24.5 dB against 27.9 and 27.7 dB on the same netlists) and
+the drain peak, so it was rejected. KLU took about a fifth off a 150 ns
+sample, and the deck uses it. The bench stays over 25 CPU-minutes a corner.
+
+Fault rerun after the sign-off run
+----------------------------------
+
+signoff reruns a fault's row at every corner after all other checks. With the
+Cb fault aimed at rejection_20mhz, that rerun is four conversion runs of 30 to
+45 CPU-minutes each, which would have put about 45 minutes of wall time after
+a sign-off run of about 95 minutes. The fault is aimed at a baseband bench of
+the project's own instead (an .ac of the Rb-Cb poles and the TIAs driven as
+by the mixer, a few seconds a corner), which reads 31 to 36 dB of 20 MHz
+rejection and 14 to 17 dB with the fault.
