@@ -71,6 +71,8 @@ clean:
 results:
 	@tclsh tools/results.tcl signoff/kislo.limits.toml build/signoff/kislo/spec/values.csv
 	@echo
-	@tclsh tools/figures.tcl build/signoff/kislo/spec
+	@tclsh tools/results.tcl signoff/core.limits.toml build/signoff/core/spec/values.csv
+	@echo
+	@tclsh tools/figures.tcl build/signoff/kislo/spec build/signoff/core/spec
 	@echo
 	@tclsh tools/bench_times.tcl build/signoff/kislo/spec

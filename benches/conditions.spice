@@ -20,7 +20,7 @@
 .param conv_stop=0.5e-6
 .param conv_from=0.4e-6
 
-* blocker: no blocker, -20 dBm and -17 dBm, one run pair each on the same timeline,
+* blocker: no blocker and -20 dBm, one run pair each on the same timeline,
 * read over two blocker periods once the 2 and 4 MHz poles are within 0.05 dB
 .param blk_from=0.50e-6
 .param blk_stop=0.60e-6

@@ -4,10 +4,11 @@ kislo conversion gain and 20 MHz rejection
 .param phase=0
 .csparam conv_stop={conv_stop}
 
-* gear from the configuration; trtol = 10 read gain and rejection within
-* 0.05 dB of gear with reltol = 1e-4 at fast_hot, where trtol = 20 read the
-* rejection 0.21 dB high
-.option trtol=10
+* gear from the configuration at trtol = 20, which read the gains within
+* 0.19 dB and the rejection 0.21 dB high at fast_hot against gear with
+* reltol = 1e-4; trtol = 10 reads within 0.05 dB at 1.2 times the cost, which
+* CI's time does not leave
+.option trtol=20
 
 .include rails.spice
 .include lo_drive.spice

@@ -218,7 +218,10 @@ share w_p, moved most. The NAND pull-up, the clock inverter pull-down, the
 window NOR, the phase gates' clock devices and the first driver stage were
 widened, and the worst of five samples fell to 7.1 ps (3.6 ps at fast_hot).
 The mismatched kit buffers that drive lo2x_p and lo2x_n put 1 to 4 ps of it
-into the window difference.
+into the window difference. The sign-off run of signoff/core.toml draws other
+samples, and there the spread still reached 14.6 ps at typ, 21.3 ps at
+slow_cold, 24.7 ps at slow_hot and 12.7 ps at fast_hot, 8 of 20 samples over
+10 ps, so the widening was not enough. The row stays open.
 
 Operating point lost at a buffer input
 --------------------------------------

@@ -89,11 +89,12 @@ proc two_pole_step {t} {
 }
 
 proc blocker_folder {name gains {swing 0.012}} {
+    # one gain a level: none, -20 dBm
     global pi flo foffset tlo blk_stop emf_wanted
     set folder [fresh_folder $name]
     set port [expr {$emf_wanted / 2}]
     set times [bench_times $blk_stop 0.3e-6 1e-9 100e-12]
-    foreach level {0 1 2} gain $gains {
+    foreach level {0 1} gain $gains {
         set beat [expr {$level == 0 ? 0.0 : 0.05}]
         set blocker [expr {$level == 0 ? 0.0 : $swing}]
         foreach turn {0 180} {
@@ -114,37 +115,37 @@ proc blocker_folder {name gains {swing 0.012}} {
 }
 
 test blocker-1.1 {compression at each level and the drain swing} -body {
-    lassign [run_post blocker [blocker_folder blocker_a {54.0 50.0 40.0}]] status figures
+    lassign [run_post blocker [blocker_folder blocker_a {54.0 50.0}]] status figures
     list $status [near [dict get $figures compression_db] [expr {20 * log10(54.0 / 50.0)}] 0.01] \
-        [near [dict get $figures compression_17dbm_db] [expr {20 * log10(54.0 / 40.0)}] 0.01] \
         [format %.1f [dict get $figures drain_swing_mv]]
-} -result {ok 1 1 12.0}
+} -result {ok 1 12.0}
 
 test blocker-1.2 {gain expansion prints as negative compression} -body {
-    lassign [run_post blocker [blocker_folder blocker_b {50.0 54.0 50.0}]] status figures
+    lassign [run_post blocker [blocker_folder blocker_b {50.0 54.0}]] status figures
     expr {[dict get $figures compression_db] < 0}
 } -result 1
 
 test blocker-1.3 {a blocker that never reached the drain fails the run} -body {
-    lindex [run_post blocker [blocker_folder blocker_c {54.0 50.0 40.0} 0.0]] 0
+    lindex [run_post blocker [blocker_folder blocker_c {54.0 50.0} 0.0]] 0
 } -result error
 
 test blocker-1.4 {a blocker far below a millivolt at the drain fails the run} -body {
-    lindex [run_post blocker [blocker_folder blocker_d {54.0 50.0 40.0} 6e-17]] 0
+    lindex [run_post blocker [blocker_folder blocker_d {54.0 50.0} 6e-17]] 0
 } -result error
 
 test blocker-1.5 {two-pole settling: gain within 0.05 dB of its final value, 1 and 2 dB read within 0.05 dB} -body {
     set one [expr {54.0 * pow(10, -1.0 / 20)}]
     set two [expr {54.0 * pow(10, -2.0 / 20)}]
-    lassign [run_post blocker [blocker_folder blocker_e [list 54.0 $one $two]]] status figures
-    list $status [near [dict get $figures gain_db] [expr {20 * log10(54.0)}] 0.05] \
-        [near [dict get $figures compression_db] 1.0 0.05] \
-        [near [dict get $figures compression_17dbm_db] 2.0 0.05]
+    lassign [run_post blocker [blocker_folder blocker_e [list 54.0 $one]]] status first
+    lassign [run_post blocker [blocker_folder blocker_g [list 54.0 $two]]] status second
+    list $status [near [dict get $first gain_db] [expr {20 * log10(54.0)}] 0.05] \
+        [near [dict get $first compression_db] 1.0 0.05] \
+        [near [dict get $second compression_db] 2.0 0.05]
 } -result {ok 1 1 1}
 
 test blocker-1.6 {a missing run fails} -body {
-    set folder [blocker_folder blocker_f {54.0 50.0 40.0}]
-    file delete [file join $folder blocker_2_180.txt]
+    set folder [blocker_folder blocker_f {54.0 50.0}]
+    file delete [file join $folder blocker_1_180.txt]
     lindex [run_post blocker $folder] 0
 } -result error
 

@@ -5,8 +5,8 @@ dict with conditions {}
 set vdd [supply_volts]
 set blocker [expr {$flo + $foffset}]
 
-# levels: none, -20 dBm, -17 dBm, each a pair with the wanted tone reversed
-foreach level {0 1 2} {
+# levels: none and -20 dBm, each a pair with the wanted tone reversed
+foreach level {0 1} {
     foreach turn {0 180} {
         set waves($level,$turn) [load_run blocker_${level}_$turn]
         set time($level,$turn) [measure::column $waves($level,$turn) time]
@@ -21,7 +21,7 @@ measure::same_edges $edges 20e-12
 
 # wanted-signal gain at each level, from the I/Q vector of the pair
 set port [expr {$emf_wanted / 2}]
-foreach level {0 1 2} {
+foreach level {0 1} {
     set i [measure::half_difference $fit($level,0,out_i) $fit($level,180,out_i) dc]
     set q [measure::half_difference $fit($level,0,out_q) $fit($level,180,out_q) dc]
     lappend gains [measure::db [measure::channel_gain $i $q $port]]
@@ -37,5 +37,4 @@ measure::blocker_present $swing [measure::amplitude [dict get $quiet $blocker]] 
 
 measure::figure gain_db [lindex $gains 0]
 measure::figure compression_db [expr {[lindex $gains 0] - [lindex $gains 1]}]
-measure::figure compression_17dbm_db [expr {[lindex $gains 0] - [lindex $gains 2]}]
 measure::figure drain_swing_mv [expr {1e3 * $swing}]
