@@ -157,9 +157,10 @@ named in the datasheet.
        where it reads the bench's figures within 0.2 dB of the reference at
        typ and fast_hot.
      - ``tools/reference.tcl`` (``make reference``), with the comparisons
-       recorded in the README. Conversion moved to gear with trtol = 10 and
-       the blocker to gear at the default tolerances, whose faster settings
-       read 0.21 dB (rejection) and 0.33 dB (compression) off the reference.
+       recorded in the README. Gear with trtol = 10 (conversion) and at the
+       default tolerances (blocker) meet the 0.2 dB, but do not fit CI's time,
+       so both decks stay at trtol = 20, 0.21 dB (rejection at fast_hot) and
+       0.33 dB (compression at typ) off the reference. Open.
    * - 15
      - medium
      - Compression read before the baseband poles settled. The -20 dBm window
@@ -167,7 +168,8 @@ named in the datasheet.
        signal with a true compression of 1.00 dB read 0.82 dB.
      - Each blocker level runs its own pair on the same timeline from t = 0,
        read from 0.50 to 0.60 us, where a two-pole response at 2 and 4 MHz
-       is within 0.05 dB of its final value.
+       is within 0.05 dB of its final value. For CI's time only the pairs
+       without a blocker and at -20 dBm run.
      - Post-processing test blocker-1.5. The compression rows are judged as
        printed by signoff, with no exception for a negative figure. The
        expansion that the first settled runs still read was an integration

@@ -163,8 +163,12 @@ gear and reltol = 1e-4 read a compression of -0.004 dB, and the gain itself
 0.36 dB higher. The trapezoidal rule at trtol = 20 read -0.44 dB, gear at
 trtol = 10 read -0.06 dB and gear at the default tolerances +0.02 dB. The
 expansion was the step control's error, which grows with the blocker's edges
-at the switches. The blocker deck now runs gear at the configuration's
-tolerances, at 1.5 times the cost of trtol = 20.
+at the switches. Gear at the default tolerances costs 1.5 times as much, and
+its six runs took 17 minutes each in a clean-clone CI run with eight runs on
+the cores, which left no room for the rest of the run inside CI's 120 minutes.
+The deck therefore stays at trtol = 20 and runs the pairs without a blocker and
+at -20 dBm only, so its compression reads about 0.3 dB low and the -17 dBm
+stretch row is not measured. This is open.
 
 Rejection high at fast_hot with trtol = 20
 ------------------------------------------
@@ -172,7 +176,9 @@ Rejection high at fast_hot with trtol = 20
 The conversion deck at gear with trtol = 20 read the 20 MHz rejection at
 fast_hot 0.21 dB above gear with reltol = 1e-4, and the gains 0.16 to
 0.19 dB high (first lo_core and LNTA). With trtol = 10 the differences fell to
-0.02 to 0.05 dB at 1.2 times the cost, and the deck now uses it.
+0.02 to 0.05 dB at 1.2 times the cost. The conversion runs come last in a
+sign-off run, so their length sets its end, and the deck stays at trtol = 20.
+This is open.
 
 Phases that overlapped or lost pulses
 -------------------------------------

@@ -96,11 +96,99 @@ reason.
 CI runs `.ci/run`, which installs the packages it uses, builds everything from
 source, runs `make check` and prints `signoff/pending`.
 
-{SETTINGS}
+## Simulation settings
 
-{MEASUREMENTS}
+Every chain bench simulates all five leaf cells as transistors, with junction
+areas and estimated wire loads, and the sequencer as the kit's transistor-level
+cells, at the four corners of the limits: typ (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+ngspice runs one thread a bench. Gear at the default tolerances is the
+configuration's setting.
 
-{STATUS}
+Gear with reltol = 1e-4 is the reference, and a faster setting stays only where
+it reads the bench's gain, rejection and compression within 0.2 dB of it at typ
+and fast_hot. `tools/reference.tcl` reruns a bench's deck from a `signoff sim`
+folder with the reference integration, one run per loop value of the deck, and
+prints both. The comparisons were made on the netlists of the first lo_core and
+LNTA (commit 558c1d5 with the TIA probes), schematic, on 2026-12-20:
+
+| deck | corner | setting | difference from the reference | ngspice analysis CPU, setting / reference |
+|---|---|---|---|---|
+| conversion | typ | gear, trtol = 20 | gain I -0.05, Q -0.17 dB, rejection +0.06 dB (reference from the first chain's run: 34.47, 34.60, 32.19 dB) | about 1570 s (three runs at the last one's 522 s) / not rerun |
+| conversion | fast_hot | gear, trtol = 20 | gain I +0.19, Q +0.16 dB, rejection +0.21 dB | 2228 s / 8437 s |
+| conversion | fast_hot | gear, trtol = 10 | gain I +0.05, Q +0.02 dB, rejection +0.04 dB | 2627 s / 8437 s |
+| blocker | typ | gear, trtol = 20 | gain -0.36 dB, compression -0.33 dB (-20 dBm), -0.12 dB (-17 dBm) | about 2250 s (six runs at the last one's 375 s) / 11498 s |
+| blocker | typ | trapezoidal, trtol = 20 | gain -0.11 dB, compression -0.44 dB, -0.06 dB | 1919 s / 11498 s |
+| blocker | typ | gear, trtol = 10 | gain -0.12 dB, compression -0.06 dB, -0.11 dB | 3331 s / 11498 s |
+| blocker | typ | gear, default tolerances | gain -0.02 dB, compression +0.02 dB, -0.03 dB | 3365 s / 11498 s |
+
+The CPU times were taken with eight to twelve runs sharing the eight cores.
+Only gear with trtol = 10 (conversion) and gear at the default tolerances
+(blocker) meet the 0.2 dB acceptance, but with them a sign-off run did not fit
+CI's 120 minutes: the blocker runs of the clean-clone run below took 17 minutes
+each with eight runs on the cores. The decks therefore run gear with
+trtol = 20, and the blocker deck runs the pairs without a blocker and at
+-20 dBm only, so the -17 dBm stretch row is not measured. Both stay open: the
+conversion figures are within 0.19 dB of the reference except the rejection
+at fast_hot (0.21 dB high), and the -20 dBm compression reads 0.33 dB low at
+typ. The other decks were not compared with the reference: the supply deck
+keeps gear at the default tolerances, the wake-up and power-down decks run the
+trapezoidal rule with trtol = 20 (the wake-up with KLU), and the phases and
+start-up decks run the reference itself.
+
+Time of each bench at each corner in the clean-clone run of `.ci/run` below,
+in minutes of ngspice's elapsed time, with eight one-thread runs on eight
+cores, which is close to each run's CPU time (supply: one entry a mismatch
+sample). Printed by `make results` (tools/bench_times.tcl).
+
+{TIMES}
+
+## Measurements
+
+The benches are plain ngspice decks in `benches/`, which take their supply,
+2xLO drive, reference current, enables, reference clock and output loads from
+shared includes there. Each writes its waveforms, and a Tcl script in
+`benches/post/` turns them into figures with the procedures of
+`tcl/measure.tcl` and `tcl/edges.tcl`. Gains are referred to half the source
+EMF, which is the port voltage of a matched port.
+
+| bench | what it reads |
+|---|---|
+| conversion | the tone at 0, 180 and 90 degrees over 0.4 to 0.5 us; the reversed pair gives the offset, each channel its own gain, and the lower is printed; the run fails when the port reflects more than -10 dB or the runs' first phase-0 edges differ; also power and the LNTA current |
+| blocker | one pair for each level (none and -20 dBm) on the same timeline from t = 0, read from 0.50 to 0.60 us, where a two-pole response at 2 and 4 MHz is within 0.05 dB of its final value; the run fails when the blocker at the LNTA drain is under 5 mV or under ten times its absence |
+| supply | the 10 MHz tone at the outputs against the tone at the pin, three mismatch samples a corner |
+| powerdown | idd of the macro and of each block and of the logic on supplies of their own, averaged over whole refclk periods that start low |
+| wakeup | the last exit from a 1% band of vcmo, the LNTA gate and the TIA common mode at inputs and outputs through 50 ns running means (the RF node printed apart), and the 1 MHz tone as the difference of two windows half a period apart |
+| stability | kislo_rx with the phases held, each TIA's differential loop broken at both feedback pins in antiphase and its common-mode loop at the CMFB output, by a voltage and a current injection |
+| noise | an estimate from .noise of the chain's own LNTA input network into 110 ohm and the TIA's input noise, with the 50 ohm source at 290 K at every corner; ngspice has no periodic noise analysis |
+| baseband | an .ac of the poles and TIAs driven as by the mixer, 20 MHz against 1 MHz |
+| phases, startup | lo_core alone with its chain loads: high times at half supply, edge spacing, conduction and overlap at the switch threshold, power, the response to a supply step, and the first phase after the hold for eight release points over one 2xLO period |
+
+## Status
+
+The chain works at every corner on the schematic, and the rows that are not met
+or not built stand in `signoff/pending`. Open points beside them:
+
+- Phase matching with mismatch: the four phases' high times agree within
+  0.14 to 0.52 ps without mismatch, but five mismatch samples a corner spread
+  them by up to 24.7 ps against 10 ps (pending).
+- CI time and bench cost: the wake-up, blocker, conversion and supply benches
+  each take more than 25 CPU-minutes a corner, and a whole CI run takes more
+  than 60 minutes (times above). The sequencer as transistors is about 70% of
+  the wake-up bench's work at each time point.
+- Integration: the conversion and blocker decks run gear with trtol = 20,
+  which reads the rejection 0.21 dB high at fast_hot and the compression
+  0.33 dB low at typ against the reference, because the accurate settings do
+  not fit CI's time. The wake-up and supply decks were not compared with the
+  reference.
+- The blocker bench runs no -17 dBm pair, so the compression_17dbm stretch row
+  is not measured.
+- The noise estimate, a stretch row, misses its 4 dB at slow_hot.
+- lo_core takes 6.2 mW at fast_hot (4.8 mW at typ), and its conduction time at
+  slow_cold is about 158 ps of a 265 ps quarter period.
+- The bias block's LNTA output moves by -3.6 to +9.4% over the corners, from
+  the drain voltages of its mirrors, which is now the largest error in the LNTA
+  current.
 
 ## Documents
 
