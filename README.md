@@ -27,7 +27,59 @@ a divider of matched latches, so that supply ripple moves every phase alike.
 
 ## Results
 
-{RESULTS}
+The figures come from the schematic. No whole run of this configuration has
+finished yet, so each figure below names its run:
+
+- CI: a clean-clone `.ci/run` of commit 393c51e, started 2026-12-20 08:06.
+  Its wake-up, supply and core figures are those of this commit too (the
+  decks are the same). Its blocker runs were stopped, and it was still running
+  when these tables were written.
+- sim: `signoff sim signoff/kislo.toml conversion blocker --corner
+  typ,fast_hot` on this commit, 2026-12-20 08:54.
+- small: `signoff sim signoff/kislo.toml stability noise baseband` at the four
+  corners on this commit, 2026-12-20 09:40.
+- pd: `signoff sim signoff/kislo.toml powerdown` on this commit, 2026-12-20.
+- phases: `signoff sim signoff/kislo.toml phases startup` at the four corners,
+  nominal, on this commit's lo_core, 2026-12-20.
+
+A row with mismatch samples shows its worst sample. Rows that are not met, or
+not built yet, stand in `signoff/pending`.
+
+| row | limit | typ | slow_cold | slow_hot | fast_hot | unit | run |
+|---|---|---|---|---|---|---|---|
+| function_typ | at least 30 | 33.35 | | | | dB | CI |
+| function | at least 30 | 33.35 | 33.04 | 32.79 | 33.30 | dB | CI |
+| wakeup_settling | at most 5 | 1.108 | 1.299 | 1.312 | 0.926 | us | CI |
+| wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | 1.132 | us | CI |
+| compression_20dbm | at most 1 | not finished | not run | not run | not finished | dB | sim |
+| supply_rejection | at most -35 | -47.42 | -49.58 | -52.01 | -49.21 (two of three samples) | dB | CI |
+| conversion_gain | at least 30 | 34.33 | not run | not run | 33.90 | dB | sim |
+| rejection_20mhz | at least 25 | 32.54 | not run | not run | 29.41 | dB | sim |
+| active_power | at most 25 | 14.78 | | | | mW | sim |
+| powerdown_current | at most 10 | 1.628 | 1.141 | 1.141 | 3.422 | uA | pd |
+| tia_phase_margin | at least 45 | 98.07 | 98.84 | 98.84 | 97.39 | deg | small |
+| cmfb_phase_margin | at least 45 | 86.57 | 88.25 | 88.25 | 84.80 | deg | small |
+| phase_matching (core, schematic, 5 samples) | at most 10 | 14.56 | 21.31 | 24.67 | 12.68 | ps | CI |
+| noise_figure (stretch) | at most 4 | 3.75 | 3.37 | 5.10 | 4.06 | dB | small |
+| compression_17dbm (stretch) | at most 1 | not measured | not measured | not measured | not measured | dB | |
+
+Other figures of the same runs:
+
+| bench | figure | typ | slow_cold | slow_hot | fast_hot | run |
+|---|---|---|---|---|---|---|
+| wakeup | settle_rf_us | 2.070 | 2.079 | 2.078 | 2.099 | CI |
+| wakeup | drain_peak_v | 1.247 | 1.306 | 1.250 | 1.323 | CI |
+| wakeup | lo_release_us | 2.057 | | 2.058 | | CI |
+| phases | width_spread_ps (no mismatch) | 0.20 | 0.52 | 0.42 | 0.14 | phases |
+| phases | edge_error_ps (no mismatch) | 0.11 | 0.18 | 0.14 | 0.06 | phases |
+| phases | overlap_ps, first_phase_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | phases |
+| phases | power_mw (lo_core) | 4.84 | 3.62 | 3.58 | 6.24 | phases |
+| conversion | gain_i_db, gain_q_db | 34.33, 34.52 | | | 33.96, 33.90 | sim |
+| conversion | lnta_ma | 4.69 | | | 5.02 | sim |
+| conversion | s11_db | -33.9 | | | -21.3 | sim |
+| conversion | power_mw | 14.78 | | | 17.99 | sim |
+| baseband | rejection_db (own row baseband_rejection, at least 25) | 33.67 | 36.09 | 36.09 | 30.93 | small |
+| powerdown | idd_logic_ua | 1.257 | 1.033 | 1.033 | 1.723 | pd |
 
 ## Ports
 
@@ -136,12 +188,25 @@ keeps gear at the default tolerances, the wake-up and power-down decks run the
 trapezoidal rule with trtol = 20 (the wake-up with KLU), and the phases and
 start-up decks run the reference itself.
 
-Time of each bench at each corner in the clean-clone run of `.ci/run` below,
-in minutes of ngspice's elapsed time, with eight one-thread runs on eight
-cores, which is close to each run's CPU time (supply: one entry a mismatch
-sample). Printed by `make results` (tools/bench_times.tcl).
+Time of each bench at each corner, in minutes of ngspice's elapsed time of each
+one-thread run, from the runs named in the results (supply: one entry a
+mismatch sample). `make results` prints the same table for the last
+`signoff run` (tools/bench_times.tcl).
 
-{TIMES}
+| bench | typ | slow_cold | slow_hot | fast_hot | run |
+|---|---|---|---|---|---|
+| wakeup | 72.6 | 63.4 | 58.7 | 88.3 | CI |
+| supply | 23.0 + 22.7 + 23.3 | 18.0 + 18.3 + 19.1 | 15.8 + 17.9 + 16.4 | 23.8 + not finished + not finished | CI |
+| conversion | 39.8 | not run | not run | 42.4 | sim |
+| blocker | about 17 a run, four runs | not run | not run | about 17 a run, four runs | sim |
+| phases (core, a sample) | 0.7 | 0.7 | 0.7 | 0.7 | CI |
+| stability, noise, baseband | seconds | seconds | seconds | seconds | small |
+
+The CI run had eight runs on the eight cores until 08:54, and twelve to fourteen
+after it, when the sim runs started beside it, so its later figures are up to
+1.5 times the CPU time. The wake-up bench alone takes about 60 CPU-minutes a
+corner, and a whole sign-off run of this configuration takes about 100 to
+110 minutes on eight cores, against the 60 aimed at.
 
 ## Measurements
 
