@@ -66,6 +66,10 @@ test values-1.5 {a value that is no number fails} -body {
     check_values garbled [linsert [complete_values] 0 "conversion_gain,typ,nan,dB,schematic"]
 } -match glob -result {fail *holds no finite number*}
 
+test values-1.7 {a stretch row with no values is named, not failed} -body {
+    check_values stretch [lsearch -all -inline -not -glob [complete_values] "compression_17dbm,*"]
+} -match glob -result {pass *not checked, stretch rows that gate nothing: noise_figure, compression_17dbm*}
+
 test values-1.6 {a missing file fails} -body {
     catch {exec tclsh [file join $::repository tools values_check.tcl] $::limits $::config $::pending [file join $here cases no_such_values.csv] 2>@1} output
     set output

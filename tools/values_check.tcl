@@ -1,7 +1,7 @@
 # Fails when a sign-off run's values.csv lacks a row that the limits ask for at
 # one of its corners, conditions or mismatch samples, or holds a value that is no
 # number. Kind models checks none of these. Rows that signoff/pending lists as
-# having no bench yet are skipped, and named as skipped.
+# having no bench yet, and stretch rows, are skipped and named.
 
 lassign $argv limits config pending values
 if {[llength $argv] != 4} {
@@ -82,6 +82,7 @@ close $channel
 
 set missing {}
 set skipped {}
+set stretched {}
 set checked 0
 foreach table [tables [slurp $limits] spec] {
     set name [string trim [key $table name] \"]
@@ -92,6 +93,10 @@ foreach table [tables [slurp $limits] spec] {
             continue
         }
         lappend missing "$name: its bench $bench is neither configured nor pending"
+        continue
+    }
+    if {[key $table stretch] eq "true"} {
+        lappend stretched $name
         continue
     }
     set wanted [words [key $table corners]]
@@ -123,6 +128,9 @@ foreach table [tables [slurp $limits] spec] {
 puts "values.csv: $count values, $checked row places checked"
 if {$skipped ne ""} {
     puts "skipped, no bench yet (signoff/pending): [join $skipped {, }]"
+}
+if {$stretched ne ""} {
+    puts "not checked, stretch rows that gate nothing: [join $stretched {, }]"
 }
 if {$missing ne ""} {
     puts "missing from $values:"
