@@ -51,7 +51,7 @@ not built yet, stand in `signoff/pending`.
 | function | at least 30 | 33.35 | 33.04 | 32.79 | 33.30 | dB | CI |
 | wakeup_settling | at most 5 | 1.108 | 1.299 | 1.312 | 0.926 | us | CI |
 | wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | 1.132 | us | CI |
-| compression_20dbm | at most 1 | not finished | not run | not run | not finished | dB | sim |
+| compression_20dbm | at most 1 | 0.074 | not run | not run | not finished | dB | sim |
 | supply_rejection | at most -35 | -47.42 | -49.58 | -52.01 | -49.21 (two of three samples) | dB | CI |
 | conversion_gain | at least 30 | 34.33 | not run | not run | 33.90 | dB | sim |
 | rejection_20mhz | at least 25 | 32.54 | not run | not run | 29.41 | dB | sim |
@@ -78,6 +78,7 @@ Other figures of the same runs:
 | conversion | lnta_ma | 4.69 | | | 5.02 | sim |
 | conversion | s11_db | -33.9 | | | -21.3 | sim |
 | conversion | power_mw | 14.78 | | | 17.99 | sim |
+| blocker | gain_db, drain_swing_mv | 34.48, 61.0 | | | | sim |
 | baseband | rejection_db (own row baseband_rejection, at least 25) | 33.67 | 36.09 | 36.09 | 30.93 | small |
 | powerdown | idd_logic_ua | 1.257 | 1.033 | 1.033 | 1.723 | pd |
 
@@ -198,7 +199,7 @@ mismatch sample). `make results` prints the same table for the last
 | wakeup | 72.6 | 63.4 | 58.7 | 88.3 | CI |
 | supply | 23.0 + 22.7 + 23.3 | 18.0 + 18.3 + 19.1 | 15.8 + 17.9 + 16.4 | 23.8 + not finished + not finished | CI |
 | conversion | 39.8 | not run | not run | 42.4 | sim |
-| blocker | about 17 a run, four runs | not run | not run | about 17 a run, four runs | sim |
+| blocker | 59.0 | not run | not run | not finished | sim |
 | phases (core, a sample) | 0.7 | 0.7 | 0.7 | 0.7 | CI |
 | stability, noise, baseband | seconds | seconds | seconds | seconds | small |
 
