@@ -12,3 +12,11 @@ proc switch_threshold {} {
     set squares [expr {8.0 / 0.13}]
     measure::first_rise [measure::column $sweep gate] [measure::column $sweep drain] [expr {100e-9 * $squares}] 0
 }
+
+set conditions [bench_conditions]
+dict with conditions {}
+set vdd [supply_volts]
+set lo_core [lo_core_conditions]
+dict with lo_core {}
+set phases {0 90 180 270}
+set half [expr {$vdd / 2}]

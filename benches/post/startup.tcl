@@ -1,13 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] lo_core.tcl]
 
-set conditions [bench_conditions]
-dict with conditions {}
-set vdd [supply_volts]
-set lo_core [lo_core_conditions]
-dict with lo_core {}
-
-set phases {0 90 180 270}
-set half [expr {$vdd / 2}]
 set threshold [switch_threshold]
 
 # the release moved over one 2xlo period
