@@ -6,9 +6,9 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 CELLS := bias lnta lo_core bbfilter tia
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/kislo.toml signoff/core.toml
 
-.PHONY: all netlists rtl function check tests signoff values supply-split reference results clean
+.PHONY: all netlists rtl function check tests signoff values supply-split supply-mismatch crossed reference results clean
 
 all: netlists rtl function
 
@@ -56,6 +56,25 @@ values:
 # lo_core alone on the rippled supply, at the two extreme corners
 supply-split: netlists
 	signoff sim signoff/kislo.toml supply_split --corner slow_cold,fast_hot --samples 0
+
+# thirty mismatch samples at the two extreme corners, outside CI, each recorded
+# in doc/supply_mismatch.rst
+supply-mismatch: netlists
+	-signoff sim signoff/kislo.toml supply --corner slow_cold,fast_hot --samples 30
+	tclsh tools/supply_table.tcl build/signoff/kislo.sim.supply/spec/supply 30 slow_cold fast_hot > build/supply_mismatch.rst
+	mv build/supply_mismatch.rst doc/supply_mismatch.rst
+
+# each block's shortest bench where the ranges cross, outside CI, recorded in
+# doc/crossed_corners.rst; stability does not depend on the lo frequency
+CROSSINGS := ss_cold,ff_low_hot,ss_bcs_hot,ff_wcs_cold
+BAND_EDGES := typ_925,typ_960,fast_hot_925,fast_hot_960
+crossed: netlists
+	-signoff sim signoff/crossed.toml stability --corner $(CROSSINGS) --samples 0
+	-signoff sim signoff/crossed.toml phases --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
+	-signoff sim signoff/crossed.toml noise --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
+	-signoff sim signoff/crossed.toml conversion --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
+	tclsh tools/crossed_table.tcl signoff/crossed.toml stability phases noise conversion > build/crossed_corners.rst
+	mv build/crossed_corners.rst doc/crossed_corners.rst
 
 # a bench again with gear and reltol = 1e-4, against the last signoff sim of it
 BENCH ?= conversion

@@ -1,6 +1,6 @@
 * lo and signal frequencies
 .param flo=942.5e6
-.param f2lo=1.885e9
+.param f2lo={2*flo}
 .param foffset=20e6
 .param fwanted=1e6
 .param fsupply=10e6

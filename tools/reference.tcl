@@ -29,12 +29,7 @@ foreach path [list [file join $source run.sp] [file join $source cells.spice] [f
     }
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tcl config.tcl]
 
 proc spill {path text} {
     set channel [open $path w]

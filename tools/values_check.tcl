@@ -15,35 +15,7 @@ foreach path [list $limits $config $pending $values] {
     }
 }
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# the tables of one kind, as the text of each
-proc tables {text kind} {
-    set found {}
-    set starts [regexp -all -inline -indices "\\\[\\\[$kind\\\]\\\]" $text]
-    foreach block $starts {
-        set rest [string range $text [lindex $block 1]+1 end]
-        set next [string first {[[} $rest]
-        lappend found [expr {$next >= 0 ? [string range $rest 0 $next-1] : $rest}]
-    }
-    return $found
-}
-
-proc key {table name {default ""}} {
-    if {[regexp "(?n)^$name\\s*=\\s*(.+?)\\s*$" $table -> value]} {
-        return $value
-    }
-    return $default
-}
-
-proc words {value} {
-    regexp -all -inline {[-\w.]+} $value
-}
+source [file join [file dirname [file normalize [info script]]] .. tcl config.tcl]
 
 set corners {}
 foreach table [tables [slurp $limits] corner] {
@@ -62,23 +34,15 @@ foreach line [split [slurp $pending] \n] {
 }
 
 # values by row and where
-set channel [open $values r]
-gets $channel header
-if {$header ne "row,where,value,unit,netlist"} {
-    puts stderr "$values: unexpected header '$header'"
+if {[catch {run_values $values} found]} {
+    puts stderr $found
     exit 1
 }
-set count 0
-while {[gets $channel line] >= 0} {
-    lassign [split $line ,] row where value
-    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        puts stderr "$values: '$line' holds no finite number"
-        exit 1
-    }
+set count [llength $found]
+foreach value $found {
+    lassign $value row where
     lappend seen($row) $where
-    incr count
 }
-close $channel
 
 set missing {}
 set skipped {}
