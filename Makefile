@@ -60,8 +60,9 @@ supply-split: netlists
 # thirty mismatch samples at the two extreme corners, outside CI, each recorded
 # in doc/supply_mismatch.rst
 supply-mismatch: netlists
+	@mkdir -p build && git describe --always --dirty > build/supply_mismatch.commit
 	-signoff sim signoff/kislo.toml supply --corner slow_cold,fast_hot --samples 30
-	tclsh tools/supply_table.tcl build/signoff/kislo.sim.supply/spec/supply 30 slow_cold fast_hot > build/supply_mismatch.rst
+	tclsh tools/supply_table.tcl build/signoff/kislo.sim.supply/spec/supply build/supply_mismatch.commit 30 slow_cold fast_hot > build/supply_mismatch.rst
 	mv build/supply_mismatch.rst doc/supply_mismatch.rst
 
 # each block's shortest bench where the ranges cross, outside CI, recorded in
@@ -69,11 +70,12 @@ supply-mismatch: netlists
 CROSSINGS := ss_cold,ff_low_hot,ss_bcs_hot,ff_wcs_cold
 BAND_EDGES := typ_925,typ_960,fast_hot_925,fast_hot_960
 crossed: netlists
+	@mkdir -p build && git describe --always --dirty > build/crossed.commit
 	-signoff sim signoff/crossed.toml stability --corner $(CROSSINGS) --samples 0
 	-signoff sim signoff/crossed.toml phases --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
 	-signoff sim signoff/crossed.toml noise --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
 	-signoff sim signoff/crossed.toml conversion --corner $(CROSSINGS),$(BAND_EDGES) --samples 0
-	tclsh tools/crossed_table.tcl signoff/crossed.toml stability phases noise conversion > build/crossed_corners.rst
+	tclsh tools/crossed_table.tcl signoff/crossed.toml build/crossed.commit stability phases noise conversion > build/crossed_corners.rst
 	mv build/crossed_corners.rst doc/crossed_corners.rst
 
 # a bench again with gear and reltol = 1e-4, against the last signoff sim of it

@@ -71,8 +71,8 @@ named in the datasheet.
        30-minute limit.
      - Bench lengths fixed after timing the first chain netlist with both
        integration methods. Every chain bench sets ``minutes``.
-     - The timing runs and the time of each bench at each corner in the
-       README, and the integration entries of doc/failures.rst.
+     - The timing runs and the time of each bench at each corner in
+       doc/simulation.rst, and the integration entries of doc/failures.rst.
    * - 7
      - medium
      - Benches on kislo_rx with lo_en tied high. The divider's start state
@@ -157,10 +157,11 @@ named in the datasheet.
        where it reads the bench's figures within 0.2 dB of the reference at
        typ and fast_hot.
      - ``tools/reference.tcl`` (``make reference``), with the comparisons
-       recorded in the README. Gear with trtol = 10 (conversion) and at the
-       default tolerances (blocker) meet the 0.2 dB, but do not fit CI's time,
-       so both decks stay at trtol = 20, 0.21 dB (rejection at fast_hot) and
-       0.33 dB (compression at typ) off the reference. Open.
+       recorded in doc/simulation.rst. On the present netlists the conversion
+       deck's gear with trtol = 20 reads within 0.18 dB of the reference at
+       typ and fast_hot. The blocker deck was compared only on the first
+       netlists (0.33 dB low on the compression at typ), and the wake-up,
+       supply and power-down decks not at all. Open for those.
    * - 15
      - medium
      - Compression read before the baseband poles settled. The -20 dBm window
@@ -212,7 +213,7 @@ named in the datasheet.
        microsecond would still take 31 to 57 CPU-minutes for 4.3 us.
      - The sequencer is simulated as the kit's transistor-level cells. The
        wake-up bench ends near 3.3 us, and the locked rows start it first.
-     - The CPU time of each bench at each corner in the README.
+     - The CPU time of each bench at each corner in doc/simulation.rst.
    * - 20
      - medium
      - Power-down with the logic as transistors. The synchroniser flops and

@@ -1,20 +1,21 @@
 # Writes the page of every mismatch sample's supply figure from a
 # `signoff sim signoff/kislo.toml supply --samples N` run, one table a corner.
-#   tclsh tools/supply_table.tcl SPEC_FOLDER SAMPLES CORNER... > doc/supply_mismatch.rst
+#   tclsh tools/supply_table.tcl SPEC_FOLDER COMMIT_FILE SAMPLES CORNER... > doc/supply_mismatch.rst
+# COMMIT_FILE holds the commit that the run started from.
 # A sample without its three figures fails the page, so no sample is left out.
 
+source [file join [file dirname [file normalize [info script]]] .. tcl config.tcl]
+
 set limit -35.0
-lassign $argv folder samples
-set corners [lrange $argv 2 end]
-if {[llength $corners] == 0 || ![string is integer -strict $samples] || ![file isdirectory $folder]} {
-    puts stderr "usage: tclsh tools/supply_table.tcl build/signoff/kislo.sim.supply/spec/supply SAMPLES CORNER..."
+lassign $argv folder commit_file samples
+set corners [lrange $argv 3 end]
+if {[llength $corners] == 0 || ![string is integer -strict $samples] || ![file isdirectory $folder] || ![file readable $commit_file]} {
+    puts stderr "usage: tclsh tools/supply_table.tcl build/signoff/kislo.sim.supply/spec/supply COMMIT_FILE SAMPLES CORNER..."
     exit 2
 }
 
 proc figures {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path]
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^(ripple_\w+) = (\S+)$} $line -> name value]} {
@@ -25,16 +26,6 @@ proc figures {path} {
         }
     }
     return $found
-}
-
-proc commit {} {
-    if {[catch {exec git rev-parse --short HEAD} hash]} {
-        error "no git commit to name the run"
-    }
-    if {![catch {exec git status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        append hash " with uncommitted changes"
-    }
-    return $hash
 }
 
 set newest 0
@@ -67,10 +58,11 @@ foreach corner $corners {
 puts "Supply rejection with mismatch"
 puts "=============================="
 puts ""
-puts "Written by tools/supply_table.tcl from the run of \`make supply-mismatch\` that"
-puts "ended [clock format $newest -format {%Y-%m-%d %H:%M} -gmt 1] UTC on commit [commit], on the schematic."
-puts "Each sample is one draw of the kit's mismatch with signoff's fixed seed for its"
-puts "number, so samples 1 to 3 are the ones that sign-off runs at every corner."
+puts "Written by tools/supply_table.tcl from the \`signoff sim signoff/kislo.toml supply\`"
+puts "run (the command of \`make supply-mismatch\`), which ended"
+puts "[clock format $newest -format {%Y-%m-%d %H:%M} -gmt 1] UTC, on commit [string trim [slurp $commit_file]], on the schematic."
+puts "Each sample is one draw of the kit's mismatch models with the fixed seed that"
+puts "signoff gives its number."
 puts "The figure is the 10 MHz tone at the differential output against the tone on"
 puts "vdd, and the limit is $limit dB on I and on Q."
 puts ""
