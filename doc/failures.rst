@@ -273,3 +273,24 @@ a sign-off run of about 95 minutes. The fault is aimed at a baseband bench of
 the project's own instead (an .ac of the Rb-Cb poles and the TIAs driven as
 by the mixer, a few seconds a corner), which reads 31 to 36 dB of 20 MHz
 rejection and 14 to 17 dB with the fault.
+
+Damped trapezoidal rule for the conversion
+------------------------------------------
+
+To cut the chain benches' time, the conversion deck at typ ran with the
+trapezoidal rule damped by xmu = 0.4 and KLU. It took 194 to 201 s a turn
+against about 360 s for gear with trtol = 20, but read the gain 0.86 dB low on
+I and 0.41 dB low on Q and the rejection 0.69 dB low against gear with
+reltol = 1e-4. At the default trtol it read both gains 0.31 dB low and took as
+long as gear. Gear with trtol = 20 reads within 0.18 dB, so it stays.
+
+Band-edge runs read the include's LO frequency
+----------------------------------------------
+
+The first run of the phases bench with the LO at 925.2 MHz failed in its
+post-processing, because the posts took every frequency from
+``benches/conditions.spice`` and could not read the 2xLO once it was written
+as twice the LO. Had it been a number, the post would have measured the edge
+spacing against the 942.5 MHz period and read 4.8 ps of error. The posts now
+read the run's own ``.param`` lines over the include's and evaluate the
+derived ones (tests conditions-1.1 to 1.3).
