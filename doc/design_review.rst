@@ -4,10 +4,12 @@ Design review
 The plan of the receive front end was reviewed twice before design work, by
 reading and hand calculation, with the requirements and the plan as the only
 inputs. After the first chain landed, its netlists were read and parts of it
-simulated again, and the changed plan was reviewed once more (cases 12 to 24). Each case below was shown on a concrete operating point. The table
-keeps the case, its severity, the fix that the design carries, and the test or
-run that covers it now. Figures quoted under "covered by" come from the runs
-named in the datasheet.
+simulated again, and the changed plan was reviewed once more (cases 12 to 24).
+Cases 25 to 28 come from the crossed corners, the thirty-sample supply run and
+the leaf schematics. Each case below was shown on a concrete operating point.
+The table keeps the case, its severity, the fix that the design carries, and
+the test or run that covers it now. Figures quoted under "covered by" come
+from the runs named in the README and in the pages of doc/ that they cite.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +262,45 @@ named in the datasheet.
      - ``tools/values_check.tcl`` reads the run's values.csv after every
        ``signoff run`` in ``make check``.
      - Tests values-1.1 to 1.6.
+   * - 25
+     - medium
+     - Corners that the locked set does not cross: process against supply
+       and temperature (ff at 1.08 V, ss at -40 C with typical passives),
+       transistors against passives (ss with bcs at 85 C, ff with wcs at
+       -40 C) and the band edges (LO at 925.2 and 959.8 MHz). A block could
+       stop working there unseen.
+     - No change to the design. ``signoff/crossed.toml`` holds the crossings
+       as corners of their own, and ``make crossed`` runs the phases,
+       stability, noise and conversion benches there once, outside CI.
+     - doc/crossed_corners.rst: every binding value met (gain 33.28 dB and
+       rejection 28.90 dB worst, both at fast_hot with the LO at 959.8 MHz;
+       phase spread 0.47 ps worst; phase margins 86.3 deg worst). The noise
+       estimate misses its stretch 4 dB at the four hot places.
+   * - 26
+     - high
+     - Supply rejection in the tail of mismatch. Three samples a corner in CI
+       cannot show a draw that misses, and one of three samples of the first
+       chain read -33.5 dB against -35 dB.
+     - Matched phases (cases 12 and 13). Thirty samples at slow_cold and at
+       fast_hot, outside CI.
+     - ``make supply-mismatch`` and doc/supply_mismatch.rst: SUPPLY_RESULT.
+   * - 27
+     - medium
+     - Leaf schematics that could not be read. Every terminal of every device
+       carried a net label and no wires, so a reviewer could not follow the
+       bias, LNTA, baseband filter or TIA, and the datasheet could not show
+       them.
+     - Each leaf is drawn by a generator in ``tools/`` with wired stacks,
+       mirrors and feedback paths, a symbol, and the reason for each size
+       beside its device.
+     - The netlists before and after the redraw, compared as sorted device
+       lines with the subcircuit's pin order: equal for all four cells.
+   * - 28
+     - low
+     - lo_core's power with its chain loads is 6.1 to 6.4 mW at the fast
+       places (fast_hot, ff with wcs passives at -40 C, the band edges at
+       fast_hot) against the 5 mW aimed at, 4.8 mW at typ.
+     - None yet. The drivers are sized for edge matching and conduction time
+       at slow_cold.
+     - The phases bench's power_mw, at the locked corners and in the crossed
+       runs.

@@ -28,20 +28,20 @@ a divider of matched latches, so that supply ripple moves every phase alike.
 ## Results
 
 The figures come from the schematic, with no mismatch unless a row names
-samples. The benches and netlists are those of commit 3ec11b2: later commits
-redrew the leaf sheets with equal netlists and changed the post-processing and
-tools only, so each figure below names the run that made it.
+samples. Every run below simulated the benches and netlists of commit 3ec11b2:
+later commits redrew the leaf sheets with equal netlists and changed the
+post-processing and tools only. Each figure names the run that made it.
 
 - CI: a clean-clone `.ci/run` of commit 393c51e (2026-12-20 08:06), whose
-  wake-up, supply and phases decks are this commit's.
+  wake-up, supply and phases decks are those of 3ec11b2.
 - sim: `signoff sim signoff/kislo.toml conversion blocker --corner
   typ,fast_hot` on commit 3ec11b2, 2026-12-20 08:54; the typical conversion
   again on commit f021922, 2026-12-20 15:38, with the same figures.
 - small: `signoff sim signoff/kislo.toml stability noise baseband` at the four
-  corners on commit f021922, 2026-12-20 09:40.
-- pd: `signoff sim signoff/kislo.toml powerdown` on commit f021922, 2026-12-20.
+  corners, 2026-12-20 09:40.
+- pd: `signoff sim signoff/kislo.toml powerdown`, 2026-12-20.
 - phases: `signoff sim signoff/kislo.toml phases startup` at the four corners,
-  nominal, on commit f021922, 2026-12-20.
+  nominal, 2026-12-20.
 - mismatch: `make supply-mismatch`, thirty samples at slow_cold and fast_hot
   (doc/supply_mismatch.rst).
 
