@@ -26,4 +26,8 @@ test conditions-1.3 {an expression over a name that no earlier line sets fails} 
     derive [parameters [file join $here cases conditions_bad.spice]]
 } -returnCodes error -match glob -result {*uses fref*}
 
+test conditions-1.4 {an exponent in a number is not taken for a name} -body {
+    dict get [derive {a 2 b {{1e-9*a}}}] b
+} -result 2e-9
+
 cleanupTests

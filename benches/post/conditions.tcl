@@ -48,12 +48,12 @@ proc derive {found} {
             continue
         }
         set formula [string range $value 1 end-1]
-        foreach word [regexp -all -inline {[A-Za-z_]\w*} $formula] {
+        foreach word [regexp -all -inline {\m[A-Za-z_]\w*} $formula] {
             if {![dict exists $known $word]} {
                 error "$name = $value uses $word, which no earlier line sets"
             }
         }
-        set formula [regsub -all {[A-Za-z_]\w*} $formula {[dict get $known &]}]
+        set formula [regsub -all {\m[A-Za-z_]\w*} $formula {[dict get $known &]}]
         dict set known $name [expr [subst $formula]]
     }
     return $known
