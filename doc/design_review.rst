@@ -283,7 +283,9 @@ from the runs named in the README and in the pages of doc/ that they cite.
        chain read -33.5 dB against -35 dB.
      - Matched phases (cases 12 and 13). Thirty samples at slow_cold and at
        fast_hot, outside CI.
-     - ``make supply-mismatch`` and doc/supply_mismatch.rst: SUPPLY_RESULT.
+     - ``make supply-mismatch`` and doc/supply_mismatch.rst: every one of the
+       sixty samples met, worst -45.3 dB at slow_cold and -40.9 dB at
+       fast_hot.
    * - 27
      - medium
      - Leaf schematics that could not be read. Every terminal of every device

@@ -42,8 +42,8 @@ post-processing and tools only. Each figure names the run that made it.
 - pd: `signoff sim signoff/kislo.toml powerdown`, 2026-12-20.
 - phases: `signoff sim signoff/kislo.toml phases startup` at the four corners,
   nominal, 2026-12-20.
-- mismatch: `make supply-mismatch`, thirty samples at slow_cold and fast_hot
-  (doc/supply_mismatch.rst).
+- mismatch: the `signoff sim` run of `make supply-mismatch`, thirty samples
+  at slow_cold and fast_hot, ended 2026-12-20 17:50 (doc/supply_mismatch.rst).
 
 A row with mismatch samples shows its worst sample. Rows that are not met, or
 not built yet, stand in `signoff/pending`. The crossed corners and the band
@@ -57,7 +57,7 @@ edges are in doc/crossed_corners.rst.
 | wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | 1.132 | us | CI |
 | compression_20dbm | at most 1 | 0.074 | not run | not run | not finished | dB | sim |
 | supply_rejection (3 samples) | at most -35 | -47.42 | -49.58 | -52.01 | -49.21 (two of three samples) | dB | CI |
-| supply_rejection (30 samples) | at most -35 | | SUPPLY_SC | | SUPPLY_FH | dB | mismatch |
+| supply_rejection (30 samples) | at most -35 | | -45.32 | | -40.89 | dB | mismatch |
 | conversion_gain | at least 30 | 34.33 | not run | not run | 33.90 | dB | sim |
 | rejection_20mhz | at least 25 | 32.54 | not run | not run | 29.41 | dB | sim |
 | active_power | at most 25 | 14.78 | | | | mW | sim |
