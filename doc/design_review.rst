@@ -5,8 +5,9 @@ The plan of the receive front end was reviewed twice before design work, by
 reading and hand calculation, with the requirements and the plan as the only
 inputs. After the first chain landed, its netlists were read and parts of it
 simulated again, and the changed plan was reviewed once more (cases 12 to 24).
-Cases 25 to 28 come from the crossed corners, the thirty-sample supply run and
-the leaf schematics. Each case below was shown on a concrete operating point.
+Cases 25 to 29 come from the crossed corners, the thirty-sample supply run,
+the leaf schematics and a clean-clone CI run. Each case below was shown on a
+concrete operating point.
 The table keeps the case, its severity, the fix that the design carries, and
 the test or run that covers it now. Figures quoted under "covered by" come
 from the runs named in the README and in the pages of doc/ that they cite.
@@ -306,3 +307,13 @@ from the runs named in the README and in the pages of doc/ that they cite.
        at slow_cold.
      - The phases bench's power_mw, at the locked corners and in the crossed
        runs.
+   * - 29
+     - high
+     - Wake-up order at fast_hot. After the LO release the Q TIA input common
+       mode moves by about 1% (2 mV of 205 mV) and leaves the 1% band 34 ns
+       after the release, so wakeup_order reads -0.034 us. Earlier runs of
+       the same circuit, with its netlist lines in another order, read
+       +1.13 us, so the figure sits at the band edge.
+     - None yet; the row stands in signoff/pending. The common-mode step at
+       the LO start has to come down well inside the band.
+     - Row wakeup_order in the clean-clone CI run of commit 041de36.

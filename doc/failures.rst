@@ -294,3 +294,15 @@ as twice the LO. Had it been a number, the post would have measured the edge
 spacing against the 942.5 MHz period and read 4.8 ps of error. The posts now
 read the run's own ``.param`` lines over the include's and evaluate the
 derived ones (tests conditions-1.1 to 1.3).
+
+Wake-up order lost at fast_hot on a reordered netlist
+-----------------------------------------------------
+
+After the leaf sheets were redrawn, with their netlists equal device for
+device but with the lines in another order, the clean-clone CI read
+wakeup_order at -0.034 us at fast_hot where earlier runs had read +1.13 us.
+The Q TIA input common mode moves by about 1% of its final level after the LO
+release, so the figure turns on differences as small as those between the two
+runs. It is not mended yet: the
+common-mode step at the LO start must come down, and the row stands in
+signoff/pending meanwhile.

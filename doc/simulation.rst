@@ -194,10 +194,11 @@ the analog chain's, and the sequencer's cells add about 420 more in the
 wake-up and power-down benches.
 
 Time of each bench at each corner, in minutes of ngspice's elapsed time of each
-one-thread run (supply: one entry a mismatch sample), from a clean-clone CI run
-of commit 393c51e (wake-up, supply) and signoff sim runs of commit 3ec11b2
-(conversion, blocker), 2026-12-20. ``make results`` prints the same table for
-the last ``signoff run`` (``tools/bench_times.tcl``).
+one-thread run (supply and phases: one entry a mismatch sample), from the
+clean-clone CI run of commit 041de36 on 2026-12-20, which took 71 minutes on
+eight cores. For its first twenty minutes four to eight runs of another job shared the
+cores. ``make results`` prints the same table for the last ``signoff run``
+(``tools/bench_times.tcl``).
 
 .. list-table::
    :header-rows: 1
@@ -208,43 +209,47 @@ the last ``signoff run`` (``tools/bench_times.tcl``).
      - slow_hot
      - fast_hot
    * - wakeup
-     - 72.6
-     - 63.4
-     - 58.7
-     - 88.3
-   * - supply
-     - 23.0 + 22.7 + 23.3
-     - 18.0 + 18.3 + 19.1
-     - 15.8 + 17.9 + 16.4
-     - 23.8 + not finished + not finished
-   * - conversion
-     - 39.8
-     - not run
-     - not run
-     - 42.4
+     - 52.2
+     - 47.3
+     - 43.4
+     - 57.9
    * - blocker
-     - 59.0
-     - not run
-     - not run
-     - not finished
-   * - phases (core, a sample)
-     - 0.7
-     - 0.7
-     - 0.7
-     - 0.7
+     - 29.8
+     - 26.2
+     - 25.6
+     - 31.3
+   * - conversion
+     - 15.0
+     - 12.6
+     - 11.8
+     - 15.2
+   * - supply
+     - 8.2 + 8.1 + 9.2
+     - 7.9 + 8.5 + 8.9
+     - 7.5 + 7.1 + 7.4
+     - 10.8 + 11.2 + 10.6
+   * - powerdown
+     - 2.8
+     - 2.8
+     - 2.1
+     - 2.1
+   * - phases (core)
+     - 1.1 + 1.4 + 1.2 + 1.3 + 1.2
+     - 1.1 + 1.2 + 1.1 + 1.1 + 0.9
+     - 1.0 + 1.1 + 1.1 + 1.1 + 0.9
+     - 0.9 + 0.8 + 0.6 + 0.6 + 0.6
    * - stability, noise, baseband
      - seconds
      - seconds
      - seconds
      - seconds
 
-The CI run had eight runs on the eight cores for its first 48 minutes and
-twelve to fourteen after that, so its later figures are up to 1.5 times the
-CPU time. A whole sign-off run of ``signoff/kislo.toml`` takes about 100 to
-110 minutes on eight cores. The wake-up bench is the floor: it is one
-one-thread run of 3.25 us a corner, about 60 CPU-minutes, and cannot be split
-because its figures need the whole history from power-down. No chain bench
-stays under 25 CPU-minutes a corner.
+The wake-up bench is the floor of a sign-off run: it is one one-thread run of
+3.25 us a corner and cannot be split, because its figures need the whole
+history from power-down, with the LO released 52 refclk counts after the
+synchroniser. The wake-up, blocker and supply benches each take more than
+25 CPU-minutes a corner, and the sign-off run more than the 60 minutes aimed
+at.
 
 Runs outside CI
 ---------------

@@ -28,64 +28,54 @@ a divider of matched latches, so that supply ripple moves every phase alike.
 ## Results
 
 The figures come from the schematic, with no mismatch unless a row names
-samples. Every run below simulated the benches and netlists of commit 3ec11b2:
-later commits redrew the leaf sheets with equal netlists and changed the
-post-processing and tools only. Each figure names the run that made it.
-
-- CI: a clean-clone `.ci/run` of commit 393c51e (2026-12-20 08:06), whose
-  wake-up, supply and phases decks are those of 3ec11b2.
-- sim: `signoff sim signoff/kislo.toml conversion blocker --corner
-  typ,fast_hot` on commit 3ec11b2, 2026-12-20 08:54; the typical conversion
-  again on commit f021922, 2026-12-20 15:38, with the same figures.
-- small: `signoff sim signoff/kislo.toml stability noise baseband` at the four
-  corners, 2026-12-20 09:40.
-- pd: `signoff sim signoff/kislo.toml powerdown`, 2026-12-20.
-- phases: `signoff sim signoff/kislo.toml phases startup` at the four corners,
-  nominal, 2026-12-20.
-- mismatch: the `signoff sim` run of `make supply-mismatch`, thirty samples
-  at slow_cold and fast_hot, ended 2026-12-20 17:50 (doc/supply_mismatch.rst).
-
-A row with mismatch samples shows its worst sample. Rows that are not met, or
-not built yet, stand in `signoff/pending`. The crossed corners and the band
-edges are in doc/crossed_corners.rst.
+samples. They are from a clean-clone `.ci/run` of commit 041de36, started
+2026-12-20 17:28 and 71 minutes long, whose circuits and benches are this
+commit's (CI), and from the `signoff sim` run of `make supply-mismatch`,
+thirty samples at slow_cold and fast_hot, ended 2026-12-20 17:50 (mismatch,
+doc/supply_mismatch.rst). A row with mismatch samples shows its worst sample.
+Rows that are not met, or not built yet, stand in `signoff/pending`. The
+crossed corners and the band edges are in doc/crossed_corners.rst.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | unit | run |
 |---|---|---|---|---|---|---|---|
-| function_typ | at least 30 | 33.35 | | | | dB | CI |
-| function | at least 30 | 33.35 | 33.04 | 32.79 | 33.30 | dB | CI |
-| wakeup_settling | at most 5 | 1.108 | 1.299 | 1.312 | 0.926 | us | CI |
-| wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | 1.132 | us | CI |
-| compression_20dbm | at most 1 | 0.074 | not run | not run | not finished | dB | sim |
-| supply_rejection (3 samples) | at most -35 | -47.42 | -49.58 | -52.01 | -49.21 (two of three samples) | dB | CI |
+| function_typ | at least 30 | 33.19 | | | | dB | CI |
+| function | at least 30 | 33.19 | 33.86 | 32.69 | 32.79 | dB | CI |
+| wakeup_settling | at most 5 | 1.108 | 1.299 | 1.312 | 2.092 | us | CI |
+| wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | -0.034 (missed, pending) | us | CI |
+| compression_20dbm | at most 1 | 0.161 | -0.012 | 0.068 | 0.233 | dB | CI |
+| supply_rejection (3 samples) | at most -35 | -50.30 | -49.59 | -50.00 | -44.48 | dB | CI |
 | supply_rejection (30 samples) | at most -35 | | -45.32 | | -40.89 | dB | mismatch |
-| conversion_gain | at least 30 | 34.33 | not run | not run | 33.90 | dB | sim |
-| rejection_20mhz | at least 25 | 32.54 | not run | not run | 29.41 | dB | sim |
-| active_power | at most 25 | 14.78 | | | | mW | sim |
-| powerdown_current | at most 10 | 1.628 | 1.141 | 1.141 | 3.422 | uA | pd |
-| tia_phase_margin | at least 45 | 98.07 | 98.84 | 98.84 | 97.39 | deg | small |
-| cmfb_phase_margin | at least 45 | 86.57 | 88.25 | 88.25 | 84.80 | deg | small |
-| phase_matching (core, schematic, 5 samples) | at most 10 | 14.56 | 21.31 | 24.67 | 12.68 | ps | CI |
-| noise_figure (stretch) | at most 4 | 3.75 | 3.37 | 5.10 | 4.06 | dB | small |
+| conversion_gain | at least 30 | 34.40 | 35.35 | 34.46 | 33.88 | dB | CI |
+| rejection_20mhz | at least 25 | 32.59 | 35.44 | 35.20 | 29.38 | dB | CI |
+| active_power | at most 25 | 14.78 | | | | mW | CI |
+| powerdown_current | at most 10 | 1.628 | 1.140 | 1.140 | 3.422 | uA | CI |
+| tia_phase_margin | at least 45 | 98.07 | 98.84 | 98.84 | 97.39 | deg | CI |
+| cmfb_phase_margin | at least 45 | 86.57 | 88.25 | 88.25 | 84.80 | deg | CI |
+| phase_matching (core, schematic, 5 samples) | at most 10 | 14.56 | 21.31 | 24.68 | 12.68 | ps | CI |
+| noise_figure (stretch) | at most 4 | 3.75 | 3.37 | 5.10 | 4.06 | dB | CI |
 | compression_17dbm (stretch) | at most 1 | not measured | not measured | not measured | not measured | dB | |
 
-Other figures of the same runs:
+Other figures of the same run:
 
-| bench | figure | typ | slow_cold | slow_hot | fast_hot | run |
-|---|---|---|---|---|---|---|
-| wakeup | settle_rf_us | 2.070 | 2.079 | 2.078 | 2.099 | CI |
-| wakeup | drain_peak_v | 1.247 | 1.306 | 1.250 | 1.323 | CI |
-| wakeup | lo_release_us | 2.057 | | 2.058 | | CI |
-| phases | width_spread_ps (no mismatch) | 0.20 | 0.52 | 0.42 | 0.14 | phases |
-| phases | edge_error_ps (no mismatch) | 0.11 | 0.18 | 0.14 | 0.06 | phases |
-| phases | overlap_ps, first_phase_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | phases |
-| phases | power_mw (lo_core) | 4.84 | 3.62 | 3.58 | 6.24 | phases |
-| conversion | gain_i_db, gain_q_db | 34.33, 34.52 | | | 33.96, 33.90 | sim |
-| conversion | lnta_ma | 4.69 | | | 5.02 | sim |
-| conversion | s11_db | -33.9 | | | -21.3 | sim |
-| conversion | power_mw | 14.78 | | | 17.99 | sim |
-| blocker | gain_db, drain_swing_mv | 34.48, 61.0 | | | | sim |
-| baseband | rejection_db (own row baseband_rejection, at least 25) | 33.67 | 36.09 | 36.09 | 30.93 | small |
-| powerdown | idd_logic_ua | 1.257 | 1.033 | 1.033 | 1.723 | pd |
+| bench | figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| wakeup | gain_i_db, gain_q_db | 33.94, 33.19 | 34.38, 33.86 | 33.02, 32.69 | 34.09, 32.79 |
+| wakeup | settle_cm_in_q_us | 0.683 | 0.737 | 0.724 | 2.092 |
+| wakeup | settle_rf_us | 2.096 | 2.079 | 2.079 | 2.060 |
+| wakeup | lo_release_us | 2.057 | 2.058 | 2.058 | 2.057 |
+| wakeup | drain_peak_v | 1.270 | 1.300 | 1.243 | 1.323 |
+| conversion | gain_i_db, gain_q_db | 34.40, 34.53 | 35.38, 35.35 | 34.48, 34.46 | 33.88, 33.89 |
+| conversion | lnta_ma | 4.69 | 4.31 | 4.39 | 5.02 |
+| conversion | s11_db | -33.8 | -18.9 | -17.0 | -21.3 |
+| conversion | power_mw | 14.78 | 11.85 | 11.99 | 17.99 |
+| blocker | gain_db, drain_swing_mv | 34.55, 61.0 | 35.47, 129.8 | 34.56, 115.7 | 34.00, 55.0 |
+| powerdown | idd_logic_ua | 1.257 | 1.033 | 1.033 | 1.722 |
+| baseband | transimpedance_kohm | 3.30 | 3.43 | 3.40 | 3.10 |
+
+The phases bench at the four corners with no mismatch (`signoff sim
+signoff/kislo.toml phases`, 2026-12-20, same lo_core) reads a width spread of
+0.14 to 0.52 ps, an edge error under 0.18 ps, no overlap, and 4.84 mW for
+lo_core at typ (6.24 mW at fast_hot).
 
 ## Ports
 
@@ -172,9 +162,11 @@ The chain works at every corner on the schematic. Open points beside
   0.12 to 0.52 ps without mismatch at every corner and crossing, but five
   mismatch samples a corner spread them by up to 24.7 ps against 10 ps
   (pending).
-- CI time: a whole sign-off run takes about 100 to 110 minutes on eight cores,
-  and no chain bench stays under 25 CPU-minutes a corner. The wake-up bench is
-  one run of about 60 CPU-minutes a corner (doc/simulation.rst).
+- Wake-up order at fast_hot: after the LO release the Q TIA input common mode
+  moves by about 1% and leaves the band 34 ns after the release (pending).
+- CI time: the clean-clone run took 71 minutes on eight cores, and no chain
+  bench stays under 25 CPU-minutes a corner. The wake-up bench is one run of
+  43 to 58 minutes a corner (doc/simulation.rst).
 - The blocker deck's integration was compared with the reference only on the
   first netlists, where it read the compression 0.33 dB low at typ, and the
   blocker runs no -17 dBm pair, so the compression_17dbm stretch row is not
