@@ -306,3 +306,12 @@ release, so the figure turns on differences as small as those between the two
 runs. It is not mended yet: the
 common-mode step at the LO start must come down, and the row stands in
 signoff/pending meanwhile.
+
+Planted Cb fault stopped applying
+---------------------------------
+
+The clean-clone CI after the leaf sheets were redrawn ended with the Cb fault
+in error, because its patch still named the lines of the old baseband sheet.
+The patch now follows the drawn sheet, and ``make check`` dry-runs every
+planted patch against the sources (tests/patches.test), so a patch that no
+longer applies fails in seconds instead of at the end of a sign-off run.

@@ -57,13 +57,10 @@ def node_row(sheet, y, phase):
 
 def main(path):
     sheet = Filter()
-    sheet.put("v {xschem version=3.4.7 file_version=1.2}")
-    for key in "GKVSE":
-        sheet.put("%s {}" % key)
+    sheet.header()
 
     pins = ["bb0", "bb90", "bb180", "bb270", "ti0", "ti90", "ti180", "ti270", "vss"]
-    for index, net in enumerate(pins):
-        sheet.put("C {iopin.sym} -600 %d 0 0 {name=p%d lab=%s}" % (-400 + 40 * index, index + 1, net))
+    sheet.pins([("iopin", net) for net in pins], -600, -400)
 
     sheet.text(-600, -600, "bbfilter: Rb and Cb at each baseband node, Cb across each pair", 0.4)
     sheet.text(-600, -540, "drawn by tools/bbfilter_sch.py, which is the source. Edit sizes there.", 0.25)

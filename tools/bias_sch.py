@@ -104,12 +104,9 @@ def symbol(path):
 
 def main(path):
     sheet = BiasSheet()
-    sheet.put("v {xschem version=3.4.7 file_version=1.2}")
-    for key in "GKVSE":
-        sheet.put("%s {}" % key)
+    sheet.header()
 
-    for index, (kind, net) in enumerate(PINS):
-        sheet.put("C {%s.sym} -1400 %d 0 0 {name=p%d lab=%s}" % (kind, -600 + 40 * index, index + 1, net))
+    sheet.pins(PINS, -1400, -600)
 
     sheet.text(-1400, -800, "bias: iref diode, enable pass gate, 20 uA mirrors, vcmo and the block currents", 0.4)
     sheet.text(-1400, -740, "drawn by tools/bias_sch.py, which is the source", 0.25)

@@ -99,14 +99,11 @@ class Leaf(Sheet):
 
 def main(path):
     sheet = Leaf()
-    sheet.put("v {xschem version=3.4.7 file_version=1.2}")
-    for key in "GKVSE":
-        sheet.put("%s {}" % key)
+    sheet.header()
 
     pins = [("iopin", "gate"), ("iopin", "source"), ("iopin", "drain"), ("ipin", "ib"), ("ipin", "en"),
             ("iopin", "vdd"), ("iopin", "vss")]
-    for index, (kind, net) in enumerate(pins):
-        sheet.put("C {%s.sym} -1400 %d 0 0 {name=p%d lab=%s}" % (kind, -600 + 40 * index, index + 1, net))
+    sheet.pins(pins, -1400, -600)
 
     sheet.text(-1400, -800, "lnta: inductively degenerated cascode, gate bias from a cascoded replica", 0.4)
     sheet.text(-1400, -740, "drawn by tools/lnta_sch.py, which is the source. Edit sizes there.", 0.25)

@@ -162,15 +162,12 @@ def phase_slice(sheet, x, y, phase, clock, data):
 
 def main(path):
     sheet = Sheet()
-    sheet.put("v {xschem version=3.4.7 file_version=1.2}")
-    for key in "GKVSE":
-        sheet.put("%s {}" % key)
+    sheet.header()
 
     pins = [("ipin", "lo2x_p"), ("ipin", "lo2x_n"), ("ipin", "bias_en"), ("ipin", "lo_en"),
             ("iopin", "rf"), ("iopin", "bb0"), ("iopin", "bb90"), ("iopin", "bb180"), ("iopin", "bb270"),
             ("iopin", "vdd"), ("iopin", "vss")]
-    for index, (kind, net) in enumerate(pins):
-        sheet.put("C {%s.sym} -1400 %d 0 0 {name=p%d lab=%s}" % (kind, -600 + 40 * index, index + 1, net))
+    sheet.pins(pins, -1400, -600)
 
     sheet.text(-1400, -800, "lo_core: 2xLO gates, synchroniser and hold, divide-by-2, four phase slices", 0.4)
     sheet.text(-1400, -740, "drawn by tools/lo_core_sch.py, which is the source; edit sizes there", 0.25)

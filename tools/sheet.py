@@ -37,6 +37,16 @@ class Sheet:
     def put(self, line):
         self.lines.append(line)
 
+    def header(self):
+        self.put("v {xschem version=3.4.7 file_version=1.2}")
+        for key in "GKVSE":
+            self.put("%s {}" % key)
+
+    def pins(self, pins, x, y):
+        """Pin symbols in the subcircuit's order, as (kind, net)."""
+        for index, (kind, net) in enumerate(pins):
+            self.put("C {%s.sym} %d %d 0 0 {name=p%d lab=%s}" % (kind, x, y + 40 * index, index + 1, net))
+
     def label(self, x, y, net, right=True):
         self.count["l"] += 1
         self.put("C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" % (x, y, 1 if right else 0, self.count["l"], net))

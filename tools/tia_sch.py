@@ -470,12 +470,9 @@ def symbol(path):
 
 def main(path):
     sheet = TiaSheet()
-    sheet.put("v {xschem version=3.4.7 file_version=1.2}")
-    for key in "GKVSE":
-        sheet.put("%s {}" % key)
+    sheet.header()
 
-    for index, (kind, net) in enumerate(PINS):
-        sheet.put("C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}" % (kind, -600 + 40 * index, index + 1, net))
+    sheet.pins(PINS, -400, -600)
 
     sheet.text(-400, -800, "tia: Rf-Cf transimpedance amplifier, two-stage Miller with CMFB", 0.4)
     sheet.text(-400, -740, "drawn by tools/tia_sch.py, which is the source", 0.25)
