@@ -12,8 +12,13 @@ from sheet import Sheet, number
 
 # sizes in um
 MIM = 57.68
-SHUNT_M = 8
-CROSS_M = 12
+# 5 pF units. A differential signal sees the shunt plus twice the cross
+# capacitor (80 + 2 x 40 = 160 pF per node); the common mode sees the shunt
+# alone, and the lo release, which returns the channel charge of the three
+# switches that the hold kept on, dips the TIA input common mode by that
+# charge over four shunts: 80 pF keeps the dip near half of the 1% band.
+SHUNT_M = 16
+CROSS_M = 8
 RB_W, RB_L = 4, 7.434
 
 ROW = 400
@@ -42,7 +47,7 @@ def node_row(sheet, y, phase):
         sheet.wire(start, y, end, y)
 
     sheet.mim("C%d" % (index + 1), 200, y + 30, SHUNT_M,
-              "Cb 40 pF, shunt return for the single-ended rf current" if first else "sizes as the bb0 row")
+              "Cb 80 pF, shunt return for the single-ended rf current, common-mode hold at the lo release" if first else "sizes as the bb0 row")
     sheet.capacitor("cap_cpara", "C%d" % (index + 10), 700, y + 30, "20f", None, None, None)
     if first:
         sheet.text(830, y + 20, "bb route")
@@ -73,7 +78,7 @@ def main(path):
             node_row(sheet, y + row * ROW, phase)
         sheet.wire(1000, y, 1000, y + ROW // 2 - 30)
         sheet.mim("C%d" % (pair + 5), 1000, y + ROW // 2, CROSS_M,
-                  "60 pF across the pair, 160 pF per node for a differential signal" if pair == 0 else "as C5")
+                  "40 pF across the pair, 160 pF per node for a differential signal" if pair == 0 else "as C5")
         sheet.wire(1000, y + ROW // 2 + 30, 1000, y + ROW)
 
     with open(path, "w") as handle:

@@ -21,8 +21,8 @@ N 0 0 200 0 {}
 N 200 0 700 0 {}
 N 700 0 1000 0 {}
 N 1000 0 1500 0 {}
-C {sg13g2_pr/cap_cmim.sym} 200 30 0 0 {name=C1 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
-T {Cb 40 pF, shunt return for the single-ended rf current} 330 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 30 0 0 {name=C1 model=cap_cmim w=57.68u l=57.68u m=16 spiceprefix=X}
+T {Cb 80 pF, shunt return for the single-ended rf current, common-mode hold at the lo release} 330 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 30 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
 T {bb route} 830 20 0 0 0.2 0.2 {}
 N 200 60 200 140 {}
@@ -38,7 +38,7 @@ N 0 400 200 400 {}
 N 200 400 700 400 {}
 N 700 400 1000 400 {}
 N 1000 400 1500 400 {}
-C {sg13g2_pr/cap_cmim.sym} 200 430 0 0 {name=C3 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 430 0 0 {name=C3 model=cap_cmim w=57.68u l=57.68u m=16 spiceprefix=X}
 T {sizes as the bb0 row} 330 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 430 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
 N 200 460 200 540 {}
@@ -49,8 +49,8 @@ C {sg13g2_pr/rppd.sym} 1500 430 0 0 {name=R3 w=4u l=7.434u model=rppd body=vss s
 N 1500 460 1500 520 {}
 C {lab_pin.sym} 1500 520 0 1 {name=l8 lab=ti180}
 N 1000 0 1000 170 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C5 model=cap_cmim w=57.68u l=57.68u m=12 spiceprefix=X}
-T {60 pF across the pair, 160 pF per node for a differential signal} 1130 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=C5 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
+T {40 pF across the pair, 160 pF per node for a differential signal} 1130 190 0 0 0.2 0.2 {}
 N 1000 230 1000 400 {}
 T {Q pair} -100 780 0 0 0.3 0.3 {}
 C {lab_pin.sym} 0 900 0 0 {name=l9 lab=bb90}
@@ -58,7 +58,7 @@ N 0 900 200 900 {}
 N 200 900 700 900 {}
 N 700 900 1000 900 {}
 N 1000 900 1500 900 {}
-C {sg13g2_pr/cap_cmim.sym} 200 930 0 0 {name=C2 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 930 0 0 {name=C2 model=cap_cmim w=57.68u l=57.68u m=16 spiceprefix=X}
 T {sizes as the bb0 row} 330 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 930 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
 N 200 960 200 1040 {}
@@ -73,7 +73,7 @@ N 0 1300 200 1300 {}
 N 200 1300 700 1300 {}
 N 700 1300 1000 1300 {}
 N 1000 1300 1500 1300 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1330 0 0 {name=C4 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1330 0 0 {name=C4 model=cap_cmim w=57.68u l=57.68u m=16 spiceprefix=X}
 T {sizes as the bb0 row} 330 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 1330 0 0 {name=C13 model=cparasitic C=20f spiceprefix=X}
 N 200 1360 200 1440 {}
@@ -84,6 +84,6 @@ C {sg13g2_pr/rppd.sym} 1500 1330 0 0 {name=R4 w=4u l=7.434u model=rppd body=vss 
 N 1500 1360 1500 1420 {}
 C {lab_pin.sym} 1500 1420 0 1 {name=l16 lab=ti270}
 N 1000 900 1000 1070 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1100 0 0 {name=C6 model=cap_cmim w=57.68u l=57.68u m=12 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1100 0 0 {name=C6 model=cap_cmim w=57.68u l=57.68u m=8 spiceprefix=X}
 T {as C5} 1130 1090 0 0 0.2 0.2 {}
 N 1000 1130 1000 1300 {}
