@@ -3,7 +3,7 @@ Crossed corners
 
 Written by tools/crossed_table.tcl from the `signoff sim signoff/crossed.toml`
 runs (the commands of `make crossed`), the last of which ended
-2026-12-20 16:55 UTC, on commit 99f0dd1-dirty, on the schematic, with no mismatch.
+2026-12-20 22:33 UTC, on commit c47aff7, on the schematic, with no mismatch.
 The benches are each block's shortest (phases, stability, noise and
 conversion) at the crossings of process, supply, temperature and passives that
 the specification's ranges allow, and the conversion, phases and noise at the
@@ -32,16 +32,16 @@ stability
      - cmfb_phase_margin (deg, at least 45)
    * - ss_cold
      - 98.71
-     - 86.33
+     - 88.44
    * - ff_low_hot
      - 98.72
-     - 88.43
+     - 90.57
    * - ss_bcs_hot
      - 99.19
-     - 90.27
+     - 92.78
    * - ff_wcs_cold
      - 102.2
-     - 91.11
+     - 92.44
 
 phases
 ------
@@ -55,45 +55,45 @@ phases
      - phase_spread_target (ps, at most 2, stretch)
      - edge_spacing_target (ps, at most 2, stretch)
    * - ss_cold
-     - 0.4405
+     - 0.4423
      - 0
-     - 0.4405
-     - 0.1571
+     - 0.4423
+     - 0.1529
    * - ff_low_hot
-     - 0.1902
+     - 0.1956
      - 0
-     - 0.1902
-     - 0.08482
+     - 0.1956
+     - 0.08163
    * - ss_bcs_hot
-     - 0.4705
+     - 0.4227
      - 0
-     - 0.4705
-     - 0.1668
+     - 0.4227
+     - 0.1435
    * - ff_wcs_cold
-     - 0.1218
+     - 0.1387
      - 0
-     - 0.1218
-     - 0.05423
+     - 0.1387
+     - 0.05557
    * - typ_925
-     - 0.1943
+     - 0.2068
      - 0
-     - 0.1943
-     - 0.09878
+     - 0.2068
+     - 0.09676
    * - typ_960
-     - 0.1809
+     - 0.2061
      - 0
-     - 0.1809
-     - 0.09047
+     - 0.2061
+     - 0.1019
    * - fast_hot_925
-     - 0.1337
+     - 0.1346
      - 0
-     - 0.1337
-     - 0.06282
+     - 0.1346
+     - 0.06168
    * - fast_hot_960
-     - 0.1377
+     - 0.1428
      - 0
-     - 0.1377
-     - 0.06122
+     - 0.1428
+     - 0.06241
 
 noise
 -----
@@ -131,36 +131,36 @@ conversion
      - rejection_20mhz (dB, at least 25)
      - active_power (mW, at most 25)
    * - ss_cold
-     - 35.14
-     - 32.97
+     - 35.15
+     - 32.96
      - 11.81
    * - ff_low_hot
-     - 33.69
-     - 29.78
+     - 33.66
+     - 29.72
      - 12.97
    * - ss_bcs_hot
-     - 33.98
-     - 30.22
+     - 33.97
+     - 30.21
      - 11.93
    * - ff_wcs_cold
-     - 34.63
-     - 34.02
+     - 34.53
+     - 34.15
      - 17.99
    * - typ_925
-     - 34.61
-     - 32.42
+     - 34.62
+     - 32.47
      - 14.69
    * - typ_960
-     - 34.26
-     - 32.59
-     - 14.86
+     - 34.25
+     - 32.6
+     - 14.87
    * - fast_hot_925
-     - 34.03
-     - 29.21
+     - 33.98
+     - 29.38
      - 17.87
    * - fast_hot_960
-     - 33.28
-     - 28.9
+     - 33.2
+     - 28.62
      - 18.11
 
 Every binding value meets its limit.

@@ -100,7 +100,9 @@ from the runs named in the README and in the pages of doc/ that they cite.
      - Cb drawn only across each pair. The single-ended RF current returns
        through the shunt part alone, so with 2 pF of shunt the drain sees
        52 ohm at the blocker and swings 153 mV.
-     - 40 pF of shunt MIM at each baseband node, 60 pF across each pair.
+     - A shunt MIM at each baseband node and the rest of Cb across each pair:
+       40 pF shunt and 60 pF across at first, 80 pF shunt and 40 pF across
+       since case 29, 160 pF per node for a differential signal in both.
      - The blocker bench prints drain_swing_mv. The planted fault Cb units
        must fail the project's own row baseband_rejection (an .ac of the
        poles and TIAs), which reads 14 to 17 dB with the fault against 31 to
@@ -273,10 +275,12 @@ from the runs named in the README and in the pages of doc/ that they cite.
      - No change to the design. ``signoff/crossed.toml`` holds the crossings
        as corners of their own, and ``make crossed`` runs the phases,
        stability, noise and conversion benches there once, outside CI.
-     - doc/crossed_corners.rst: every binding value met (gain 33.28 dB and
-       rejection 28.90 dB worst, both at fast_hot with the LO at 959.8 MHz;
-       phase spread 0.47 ps worst; phase margins 86.3 deg worst). The noise
-       estimate misses its stretch 4 dB at the four hot places.
+     - doc/crossed_corners.rst, run on the Cb of case 29: every binding
+       value met (gain 33.20 dB and rejection 28.62 dB worst, both at
+       fast_hot with the LO at 959.8 MHz; phase spread 0.44 ps worst; phase
+       margins 88.4 deg worst). The noise estimate misses its stretch 4 dB
+       at the four hot places. The first run, on the Cb of case 9, read
+       33.28 dB, 28.90 dB, 0.47 ps and 86.3 deg.
    * - 26
      - high
      - Supply rejection in the tail of mismatch. Three samples a corner in CI
@@ -313,7 +317,35 @@ from the runs named in the README and in the pages of doc/ that they cite.
        mode moves by about 1% (2 mV of 205 mV) and leaves the 1% band 34 ns
        after the release, so wakeup_order reads -0.034 us. Earlier runs of
        the same circuit, with its netlist lines in another order, read
-       +1.13 us, so the figure sits at the band edge.
-     - None yet; the row stands in signoff/pending. The common-mode step at
-       the LO start has to come down well inside the band.
-     - Row wakeup_order in the clean-clone CI run of commit 041de36.
+       +1.13 us, so the figure sits at the band edge. The step is the
+       switches' channel charge: the hold keeps all four switches on, the
+       running mixer has about one on at a time, so the release returns about
+       three switches' channel charge to the baseband nodes (most at
+       fast_hot, where the gate drive is highest), and the common mode dips by
+       that charge over the shunt capacitance before Rb and the TIA input
+       resistors restore it.
+     - Cb split as 80 pF shunt and 40 pF across each pair in place of 40 and
+       60 pF: the same 160 pF per node for a differential signal, the Rb-Cb
+       pole where it was, twice the common-mode capacitance, for 12 more 5 pF
+       units a pair. A deck of kislo_rx alone, held from its operating point
+       and released at 50 ns with the -20 dBm blocker, run once at fast_hot
+       outside the project's benches, read the worst 50 ns running dip of the
+       TIA input common mode as -0.77% with 40/60 pF, -0.66% with 60/50 pF
+       and -0.51% with 80/40 pF. The conversion bench at fast_hot read 33.91
+       dB and 29.36 dB rejection after the change (33.88 and 29.38 before).
+     - Row wakeup_order: +1.13 us at fast_hot in the wake-up bench's
+       `signoff sim` on commit c47aff7 (2026-12-20), its worst common-mode
+       excursion after the release 0.76%, from the integration (case 30).
+   * - 30
+     - medium
+     - The wake-up deck's trapezoidal rule (trtol = 20, KLU) moves the I and Q
+       TIA input common modes in antiphase by up to 0.58% after the LO
+       release, where gear at trtol = 20 holds them within 0.05%, on a deck
+       of kislo_rx alone at fast_hot (doc/simulation.rst, Integration). In the
+       wake-up bench this wander, not the circuit, sets the largest
+       excursion after the release at fast_hot.
+     - None yet. Gear would take the wake-up at fast_hot to about 100
+       minutes, past what CI's time leaves; the settling figures carry the
+       wander on their pessimistic side.
+     - Row wakeup_order; the LO-start decks were run once outside the
+       project's benches.

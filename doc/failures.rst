@@ -301,11 +301,17 @@ Wake-up order lost at fast_hot on a reordered netlist
 After the leaf sheets were redrawn, with their netlists equal device for
 device but with the lines in another order, the clean-clone CI read
 wakeup_order at -0.034 us at fast_hot where earlier runs had read +1.13 us.
-The Q TIA input common mode moves by about 1% of its final level after the LO
-release, so the figure turns on differences as small as those between the two
-runs. It is not mended yet: the
-common-mode step at the LO start must come down, and the row stands in
-signoff/pending meanwhile.
+The Q TIA input common mode dipped by about 1% of its final level after the
+LO release, so the figure turned on differences as small as those between the
+two runs. Cause: the phases are held high until the release, so three
+switches' channel charge returns to the baseband nodes when the LO starts, and
+with 40 pF of shunt per node it dipped the common mode by 2 mV. Fix: the same
+160 pF of Cb split as 80 pF shunt and 40 pF across each pair, which halves
+the common-mode step and leaves the differential pole where it was
+(commit c47aff7). The wake-up
+bench at fast_hot then read wakeup_order at +1.13 us, with the worst excursion
+of the TIA input common mode after the release at 0.76% (`signoff sim`,
+2026-12-20).
 
 Planted Cb fault stopped applying
 ---------------------------------

@@ -181,6 +181,24 @@ start-up decks run the reference itself. The wake-up, supply and power-down
 decks were not compared with the reference: the wake-up's reference would take
 about four CPU-hours a corner.
 
+The wake-up's trapezoidal rule is not damped, and it shows in the TIA input
+common mode. A deck of kislo_rx alone, taken from its operating point with the
+phases held, the LO released at 50 ns, the 1 MHz wanted tone and the -20 dBm
+blocker, was run to 1.05 us at fast_hot on the Cb of commit c47aff7, once
+with the conversion deck's setting (gear, trtol = 20) and once with the
+wake-up deck's (trapezoidal, trtol = 20, KLU); neither is the reference. Read
+through the wake-up's 50 ns running mean, the common mode of the I and Q TIA
+inputs stays within 0.05% of its level from 250 ns after the release with
+gear, and wanders by up to 0.58% with the trapezoidal rule, I and Q in
+antiphase, to the end of the run. The wake-up run at fast_hot of the same
+commit shows the same antiphase wander (0.76% worst, 240 ns after the
+release), so part of each wake-up settling figure after the release, and
+likely part of the wake-up's 1.3 dB gap between the I and Q gains, comes from
+the integration and not from the circuit. Gear took 1.8 times as long on that
+deck (758 s against 425 s), which would put the wake-up at fast_hot near 100
+minutes, so the wake-up deck keeps the trapezoidal rule and its figures carry
+this error, on the pessimistic side for the settling.
+
 Cost
 ----
 

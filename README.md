@@ -162,8 +162,12 @@ The chain works at every corner on the schematic. Open points beside
   0.12 to 0.52 ps without mismatch at every corner and crossing, but five
   mismatch samples a corner spread them by up to 24.7 ps against 10 ps
   (pending).
-- Wake-up order at fast_hot: after the LO release the Q TIA input common mode
-  moves by about 1% and leaves the band 34 ns after the release (pending).
+- Wake-up order: the LO release dips the TIA input common mode by the
+  switches' channel charge. Cb is split as 80 pF shunt and 40 pF across each
+  pair to halve the dip (doc/failures.rst). What is left of the excursion
+  after the release in the wake-up bench is mostly a wander that comes from
+  the trapezoidal integration of that deck, not from the circuit
+  (doc/simulation.rst).
 - CI time: the clean-clone run took 71 minutes on eight cores, and no chain
   bench stays under 25 CPU-minutes a corner. The wake-up bench is one run of
   43 to 58 minutes a corner (doc/simulation.rst).
