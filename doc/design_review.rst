@@ -106,7 +106,9 @@ from the runs named in the README and in the pages of doc/ that they cite.
      - The blocker bench prints drain_swing_mv. The planted fault Cb units
        must fail the project's own row baseband_rejection (an .ac of the
        poles and TIAs), which reads 14 to 17 dB with the fault against 31 to
-       36 dB without it.
+       36 dB without it on the first split, and 14.4 to 19.2 dB with it
+       against 30.9 to 36.1 dB without it on the 80/40 pF split (clean-clone
+       CI of commit 3c03e93).
    * - 10
      - high
      - No bench measured the 50 ohm match, and the gain's input voltage was
@@ -289,8 +291,9 @@ from the runs named in the README and in the pages of doc/ that they cite.
      - Matched phases (cases 12 and 13). Thirty samples at slow_cold and at
        fast_hot, outside CI.
      - ``make supply-mismatch`` and doc/supply_mismatch.rst: every one of the
-       sixty samples met, worst -45.3 dB at slow_cold and -40.9 dB at
-       fast_hot.
+       sixty samples met, worst -46.5 dB at slow_cold and -42.9 dB at
+       fast_hot on the 80/40 pF Cb split (commit c47aff7); -45.3 and
+       -40.9 dB on the first split.
    * - 27
      - medium
      - Leaf schematics that could not be read. Every terminal of every device
@@ -335,15 +338,15 @@ from the runs named in the README and in the pages of doc/ that they cite.
        dB and 29.36 dB rejection after the change (33.88 and 29.38 before).
      - Row wakeup_order: +1.13 us at fast_hot in the wake-up bench's
        `signoff sim` on commit c47aff7 (2026-12-20), its worst common-mode
-       excursion after the release 0.76%, from the integration (case 30).
+       excursion after the release 0.76%, an I/Q antiphase wander (case 30).
    * - 30
      - medium
      - The wake-up deck's trapezoidal rule (trtol = 20, KLU) moves the I and Q
        TIA input common modes in antiphase by up to 0.58% after the LO
        release, where gear at trtol = 20 holds them within 0.05%, on a deck
        of kislo_rx alone at fast_hot (doc/simulation.rst, Integration). In the
-       wake-up bench this wander, not the circuit, sets the largest
-       excursion after the release at fast_hot.
+       wake-up bench at fast_hot the largest excursion after the release is
+       an antiphase wander of the same kind (0.76%).
      - None yet. Gear would take the wake-up at fast_hot to about 100
        minutes, past what CI's time leaves; the settling figures carry the
        wander on their pessimistic side.

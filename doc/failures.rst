@@ -306,9 +306,10 @@ LO release, so the figure turned on differences as small as those between the
 two runs. Cause: the phases are held high until the release, so three
 switches' channel charge returns to the baseband nodes when the LO starts, and
 with 40 pF of shunt per node it dipped the common mode by 2 mV. Fix: the same
-160 pF of Cb split as 80 pF shunt and 40 pF across each pair, which halves
-the common-mode step and leaves the differential pole where it was
-(commit c47aff7). The wake-up
+160 pF of Cb split as 80 pF shunt and 40 pF across each pair, which leaves the
+differential pole where it was and cut the dip at the TIA inputs from 0.77 to
+0.51% on a deck of kislo_rx alone at fast_hot (design review case 29;
+commit c47aff7). The wake-up
 bench at fast_hot then read wakeup_order at +1.13 us, with the worst excursion
 of the TIA input common mode after the release at 0.76% (`signoff sim`,
 2026-12-20).

@@ -192,9 +192,10 @@ inputs stays within 0.05% of its level from 250 ns after the release with
 gear, and wanders by up to 0.58% with the trapezoidal rule, I and Q in
 antiphase, to the end of the run. The wake-up run at fast_hot of the same
 commit shows the same antiphase wander (0.76% worst, 240 ns after the
-release), so part of each wake-up settling figure after the release, and
-likely part of the wake-up's 1.3 dB gap between the I and Q gains, comes from
-the integration and not from the circuit. Gear took 1.8 times as long on that
+release), which suggests that the wake-up's excursions after the release,
+and perhaps its 1.3 dB gap between the I and Q gains at fast_hot, come in
+part from the integration and not from the circuit; the wake-up deck itself
+was not run with gear. Gear took 1.8 times as long on that
 deck (758 s against 425 s), which would put the wake-up at fast_hot near 100
 minutes, so the wake-up deck keeps the trapezoidal rule and its figures carry
 this error, on the pessimistic side for the settling.
@@ -261,6 +262,12 @@ cores. ``make results`` prints the same table for the last ``signoff run``
      - seconds
      - seconds
      - seconds
+
+The clean-clone CI run of commit 3c03e93 (2026-12-20 22:34, 87 minutes), with
+the 80/40 pF Cb split, shared the cores throughout with four runs of the
+thirty-sample supply job, so its times are longer and only a bound: wakeup
+65.7, 59.1, 57.7 and 72.4, blocker 39.1, 31.7, 34.1 and 40.7, conversion 19.3,
+17.2, 15.6 and 18.9 minutes at typ, slow_cold, slow_hot and fast_hot.
 
 The wake-up bench is the floor of a sign-off run: it is one one-thread run of
 3.25 us a corner and cannot be split, because its figures need the whole

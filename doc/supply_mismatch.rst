@@ -3,13 +3,13 @@ Supply rejection with mismatch
 
 Written by tools/supply_table.tcl from the `signoff sim signoff/kislo.toml supply`
 run (the command of `make supply-mismatch`), which ended
-2026-12-20 17:46 UTC, on commit 99f0dd1-dirty, on the schematic.
+2026-12-21 00:12 UTC, on commit c47aff7, on the schematic.
 Each sample is one draw of the kit's mismatch models with the fixed seed that
 signoff gives its number.
 The figure is the 10 MHz tone at the differential output against the tone on
 vdd, and the limit is -35.0 dB on I and on Q.
 
-slow_cold, worst -45.3 dB
+slow_cold, worst -46.5 dB
 -------------------------
 
 .. list-table::
@@ -21,157 +21,157 @@ slow_cold, worst -45.3 dB
      - worse (dB)
      - status
    * - 1
-     - -45.3
-     - -53.9
-     - -45.3
+     - -49.0
+     - -60.1
+     - -49.0
      - met
    * - 2
-     - -59.7
-     - -56.5
-     - -56.5
+     - -56.8
+     - -68.4
+     - -56.8
      - met
    * - 3
-     - -54.0
-     - -53.5
-     - -53.5
+     - -63.8
+     - -59.2
+     - -59.2
      - met
    * - 4
-     - -55.5
-     - -50.2
-     - -50.2
+     - -57.6
+     - -48.6
+     - -48.6
      - met
    * - 5
-     - -51.3
-     - -56.7
-     - -51.3
+     - -54.6
+     - -71.6
+     - -54.6
      - met
    * - 6
-     - -57.2
-     - -53.1
-     - -53.1
+     - -69.6
+     - -62.6
+     - -62.6
      - met
    * - 7
-     - -57.6
-     - -49.7
-     - -49.7
+     - -57.0
+     - -46.5
+     - -46.5
      - met
    * - 8
-     - -58.9
-     - -67.2
-     - -58.9
+     - -65.2
+     - -63.0
+     - -63.0
      - met
    * - 9
-     - -52.2
-     - -54.4
-     - -52.2
+     - -63.0
+     - -54.2
+     - -54.2
      - met
    * - 10
-     - -51.1
-     - -54.3
-     - -51.1
+     - -52.7
+     - -61.7
+     - -52.7
      - met
    * - 11
-     - -59.8
-     - -53.4
-     - -53.4
+     - -55.2
+     - -60.2
+     - -55.2
      - met
    * - 12
-     - -52.5
-     - -61.5
-     - -52.5
+     - -53.8
+     - -61.3
+     - -53.8
      - met
    * - 13
-     - -53.6
-     - -58.3
-     - -53.6
+     - -59.4
+     - -60.9
+     - -59.4
      - met
    * - 14
-     - -60.9
-     - -49.8
-     - -49.8
+     - -63.1
+     - -51.2
+     - -51.2
      - met
    * - 15
-     - -57.6
-     - -50.6
-     - -50.6
+     - -69.6
+     - -55.0
+     - -55.0
      - met
    * - 16
-     - -55.3
-     - -55.5
-     - -55.3
+     - -60.3
+     - -68.6
+     - -60.3
      - met
    * - 17
-     - -56.1
-     - -56.1
-     - -56.1
+     - -49.5
+     - -63.1
+     - -49.5
      - met
    * - 18
-     - -52.6
-     - -58.2
-     - -52.6
+     - -57.4
+     - -53.2
+     - -53.2
      - met
    * - 19
-     - -53.2
-     - -59.0
-     - -53.2
+     - -57.7
+     - -61.4
+     - -57.7
      - met
    * - 20
-     - -78.9
-     - -56.8
-     - -56.8
+     - -54.8
+     - -56.2
+     - -54.8
      - met
    * - 21
-     - -60.2
-     - -59.7
-     - -59.7
+     - -56.1
+     - -60.3
+     - -56.1
      - met
    * - 22
-     - -61.4
-     - -56.2
-     - -56.2
+     - -60.8
+     - -65.2
+     - -60.8
      - met
    * - 23
-     - -56.2
-     - -55.5
-     - -55.5
+     - -59.8
+     - -57.8
+     - -57.8
      - met
    * - 24
-     - -58.2
-     - -55.7
-     - -55.7
+     - -55.9
+     - -59.4
+     - -55.9
      - met
    * - 25
-     - -58.8
-     - -59.4
-     - -58.8
+     - -51.1
+     - -57.9
+     - -51.1
      - met
    * - 26
-     - -56.5
-     - -59.3
-     - -56.5
+     - -57.6
+     - -54.3
+     - -54.3
      - met
    * - 27
-     - -56.3
-     - -61.7
-     - -56.3
+     - -51.8
+     - -53.3
+     - -51.8
      - met
    * - 28
-     - -56.3
-     - -52.4
-     - -52.4
+     - -54.0
+     - -57.2
+     - -54.0
      - met
    * - 29
-     - -54.3
-     - -57.8
-     - -54.3
+     - -48.8
+     - -49.6
+     - -48.8
      - met
    * - 30
-     - -60.4
-     - -51.5
-     - -51.5
+     - -58.6
+     - -55.1
+     - -55.1
      - met
 
-fast_hot, worst -40.9 dB
+fast_hot, worst -42.9 dB
 ------------------------
 
 .. list-table::
@@ -183,154 +183,154 @@ fast_hot, worst -40.9 dB
      - worse (dB)
      - status
    * - 1
+     - -58.8
      - -54.6
-     - -52.9
-     - -52.9
+     - -54.6
      - met
    * - 2
-     - -51.6
-     - -51.2
-     - -51.2
+     - -48.0
+     - -52.5
+     - -48.0
      - met
    * - 3
-     - -66.6
-     - -51.9
-     - -51.9
+     - -45.2
+     - -46.8
+     - -45.2
      - met
    * - 4
-     - -48.9
-     - -58.3
-     - -48.9
+     - -48.6
+     - -54.3
+     - -48.6
      - met
    * - 5
-     - -54.1
      - -54.7
-     - -54.1
+     - -52.5
+     - -52.5
      - met
    * - 6
-     - -57.9
-     - -61.2
-     - -57.9
+     - -65.6
+     - -70.0
+     - -65.6
      - met
    * - 7
-     - -53.4
-     - -44.8
-     - -44.8
+     - -63.4
+     - -43.2
+     - -43.2
      - met
    * - 8
-     - -66.8
-     - -49.9
-     - -49.9
+     - -57.3
+     - -53.3
+     - -53.3
      - met
    * - 9
-     - -49.1
-     - -54.2
-     - -49.1
+     - -53.7
+     - -56.7
+     - -53.7
      - met
    * - 10
-     - -52.6
-     - -58.8
-     - -52.6
+     - -44.3
+     - -61.2
+     - -44.3
      - met
    * - 11
-     - -61.4
-     - -76.3
-     - -61.4
+     - -61.5
+     - -47.5
+     - -47.5
      - met
    * - 12
-     - -50.5
-     - -52.5
-     - -50.5
+     - -55.0
+     - -55.5
+     - -55.0
      - met
    * - 13
-     - -46.2
-     - -60.9
-     - -46.2
+     - -49.1
+     - -54.5
+     - -49.1
      - met
    * - 14
-     - -55.0
-     - -54.0
-     - -54.0
+     - -69.4
+     - -61.0
+     - -61.0
      - met
    * - 15
-     - -50.4
-     - -51.7
-     - -50.4
+     - -56.7
+     - -52.2
+     - -52.2
      - met
    * - 16
-     - -57.1
-     - -49.2
-     - -49.2
+     - -58.3
+     - -51.8
+     - -51.8
      - met
    * - 17
-     - -43.2
-     - -46.7
-     - -43.2
+     - -60.5
+     - -78.8
+     - -60.5
      - met
    * - 18
-     - -47.0
-     - -53.3
-     - -47.0
+     - -45.7
+     - -44.9
+     - -44.9
      - met
    * - 19
-     - -55.0
-     - -54.4
-     - -54.4
+     - -55.3
+     - -51.9
+     - -51.9
      - met
    * - 20
-     - -53.4
-     - -47.5
-     - -47.5
+     - -44.3
+     - -57.6
+     - -44.3
      - met
    * - 21
-     - -77.9
-     - -60.4
-     - -60.4
+     - -49.1
+     - -79.3
+     - -49.1
      - met
    * - 22
-     - -59.4
-     - -71.2
-     - -59.4
+     - -58.2
+     - -58.6
+     - -58.2
      - met
    * - 23
-     - -50.1
-     - -47.9
-     - -47.9
+     - -50.3
+     - -53.3
+     - -50.3
      - met
    * - 24
-     - -58.7
-     - -55.2
-     - -55.2
+     - -52.4
+     - -50.4
+     - -50.4
      - met
    * - 25
-     - -40.9
-     - -41.9
-     - -40.9
+     - -45.0
+     - -42.9
+     - -42.9
      - met
    * - 26
-     - -46.8
-     - -49.0
-     - -46.8
+     - -44.4
+     - -51.2
+     - -44.4
      - met
    * - 27
-     - -43.3
-     - -50.1
-     - -43.3
+     - -44.6
+     - -52.2
+     - -44.6
      - met
    * - 28
-     - -55.7
-     - -49.1
-     - -49.1
+     - -49.8
+     - -56.7
+     - -49.8
      - met
    * - 29
-     - -47.6
-     - -52.3
-     - -47.6
+     - -45.7
+     - -55.1
+     - -45.7
      - met
    * - 30
-     - -53.3
-     - -52.9
-     - -52.9
+     - -51.9
+     - -46.0
+     - -46.0
      - met
 
 Every sample meets the limit.

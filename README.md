@@ -28,30 +28,32 @@ a divider of matched latches, so that supply ripple moves every phase alike.
 ## Results
 
 The figures come from the schematic, with no mismatch unless a row names
-samples. They are from a clean-clone `.ci/run` of commit 041de36, started
-2026-12-20 17:28 and 71 minutes long, whose circuits and benches are this
-commit's (CI), and from the `signoff sim` run of `make supply-mismatch`,
-thirty samples at slow_cold and fast_hot, ended 2026-12-20 17:50 (mismatch,
-doc/supply_mismatch.rst). A row with mismatch samples shows its worst sample.
-Rows that are not met, or not built yet, stand in `signoff/pending`. The
-crossed corners and the band edges are in doc/crossed_corners.rst.
+samples. They are from a clean-clone `.ci/run` of commit 3c03e93, started
+2026-12-20 22:34 and 87 minutes long with four runs of another job on the
+cores throughout, whose circuits and benches are this commit's (CI), and from
+the `signoff sim` run of `make supply-mismatch` on commit c47aff7 (the same
+circuit), thirty samples at slow_cold and fast_hot, ended 2026-12-21 00:12
+(mismatch, doc/supply_mismatch.rst). A row with mismatch samples shows its
+worst sample. Rows that are not met, or not built yet, stand in
+`signoff/pending`. The crossed corners and the band edges are in
+doc/crossed_corners.rst.
 
 | row | limit | typ | slow_cold | slow_hot | fast_hot | unit | run |
 |---|---|---|---|---|---|---|---|
-| function_typ | at least 30 | 33.19 | | | | dB | CI |
-| function | at least 30 | 33.19 | 33.86 | 32.69 | 32.79 | dB | CI |
-| wakeup_settling | at most 5 | 1.108 | 1.299 | 1.312 | 2.092 | us | CI |
-| wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | -0.034 (missed, pending) | us | CI |
-| compression_20dbm | at most 1 | 0.161 | -0.012 | 0.068 | 0.233 | dB | CI |
-| supply_rejection (3 samples) | at most -35 | -50.30 | -49.59 | -50.00 | -44.48 | dB | CI |
-| supply_rejection (30 samples) | at most -35 | | -45.32 | | -40.89 | dB | mismatch |
-| conversion_gain | at least 30 | 34.40 | 35.35 | 34.46 | 33.88 | dB | CI |
-| rejection_20mhz | at least 25 | 32.59 | 35.44 | 35.20 | 29.38 | dB | CI |
+| function_typ | at least 30 | 33.13 | | | | dB | CI |
+| function | at least 30 | 33.13 | 33.76 | 32.65 | 32.64 | dB | CI |
+| wakeup_settling | at most 5 | 1.108 | 1.298 | 1.312 | 0.926 | us | CI |
+| wakeup_order | at least 0 | 0.950 | 0.759 | 0.746 | 1.132 | us | CI |
+| compression_20dbm | at most 1 | 0.027 | 0.010 | 0.070 | 0.272 | dB | CI |
+| supply_rejection (3 samples) | at most -35 | -50.42 | -48.99 | -49.73 | -45.17 | dB | CI |
+| supply_rejection (30 samples) | at most -35 | | -46.54 | | -42.88 | dB | mismatch |
+| conversion_gain | at least 30 | 34.31 | 35.36 | 34.47 | 33.91 | dB | CI |
+| rejection_20mhz | at least 25 | 32.74 | 35.44 | 35.20 | 29.36 | dB | CI |
 | active_power | at most 25 | 14.78 | | | | mW | CI |
 | powerdown_current | at most 10 | 1.628 | 1.140 | 1.140 | 3.422 | uA | CI |
 | tia_phase_margin | at least 45 | 98.07 | 98.84 | 98.84 | 97.39 | deg | CI |
-| cmfb_phase_margin | at least 45 | 86.57 | 88.25 | 88.25 | 84.80 | deg | CI |
-| phase_matching (core, schematic, 5 samples) | at most 10 | 14.56 | 21.31 | 24.68 | 12.68 | ps | CI |
+| cmfb_phase_margin | at least 45 | 88.38 | 90.27 | 90.27 | 86.50 | deg | CI |
+| phase_matching (core, schematic, 5 samples) | at most 10 | 14.58 | 21.32 | 24.69 | 12.69 | ps | CI |
 | noise_figure (stretch) | at most 4 | 3.75 | 3.37 | 5.10 | 4.06 | dB | CI |
 | compression_17dbm (stretch) | at most 1 | not measured | not measured | not measured | not measured | dB | |
 
@@ -59,21 +61,22 @@ Other figures of the same run:
 
 | bench | figure | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| wakeup | gain_i_db, gain_q_db | 33.94, 33.19 | 34.38, 33.86 | 33.02, 32.69 | 34.09, 32.79 |
-| wakeup | settle_cm_in_q_us | 0.683 | 0.737 | 0.724 | 2.092 |
-| wakeup | settle_rf_us | 2.096 | 2.079 | 2.079 | 2.060 |
+| wakeup | gain_i_db, gain_q_db | 33.46, 33.13 | 33.86, 33.76 | 32.79, 32.65 | 32.64, 32.94 |
+| wakeup | settle_cm_in_q_us | 0.851 | 0.972 | 0.954 | 0.738 |
+| wakeup | settle_rf_us | 2.077 | 2.080 | 2.077 | 2.066 |
 | wakeup | lo_release_us | 2.057 | 2.058 | 2.058 | 2.057 |
-| wakeup | drain_peak_v | 1.270 | 1.300 | 1.243 | 1.323 |
-| conversion | gain_i_db, gain_q_db | 34.40, 34.53 | 35.38, 35.35 | 34.48, 34.46 | 33.88, 33.89 |
+| wakeup | drain_peak_v | 1.254 | 1.319 | 1.242 | 1.322 |
+| conversion | gain_i_db, gain_q_db | 34.31, 34.49 | 35.39, 35.36 | 34.49, 34.47 | 33.91, 33.92 |
 | conversion | lnta_ma | 4.69 | 4.31 | 4.39 | 5.02 |
-| conversion | s11_db | -33.8 | -18.9 | -17.0 | -21.3 |
-| conversion | power_mw | 14.78 | 11.85 | 11.99 | 17.99 |
-| blocker | gain_db, drain_swing_mv | 34.55, 61.0 | 35.47, 129.8 | 34.56, 115.7 | 34.00, 55.0 |
+| conversion | s11_db | -33.7 | -18.9 | -17.0 | -21.3 |
+| conversion | power_mw | 14.78 | 11.85 | 12.00 | 17.99 |
+| blocker | gain_db, drain_swing_mv | 34.48, 60.0 | 35.47, 128.7 | 34.57, 114.7 | 33.99, 54.0 |
 | powerdown | idd_logic_ua | 1.257 | 1.033 | 1.033 | 1.722 |
 | baseband | transimpedance_kohm | 3.30 | 3.43 | 3.40 | 3.10 |
 
 The phases bench at the four corners with no mismatch (`signoff sim
-signoff/kislo.toml phases`, 2026-12-20, same lo_core) reads a width spread of
+signoff/kislo.toml phases`, 2026-12-20, same lo_core, with the first Cb split in
+its loads) reads a width spread of
 0.14 to 0.52 ps, an edge error under 0.18 ps, no overlap, and 4.84 mW for
 lo_core at typ (6.24 mW at fast_hot).
 
@@ -164,13 +167,14 @@ The chain works at every corner on the schematic. Open points beside
   (pending).
 - Wake-up order: the LO release dips the TIA input common mode by the
   switches' channel charge. Cb is split as 80 pF shunt and 40 pF across each
-  pair to halve the dip (doc/failures.rst). What is left of the excursion
-  after the release in the wake-up bench is mostly a wander that comes from
-  the trapezoidal integration of that deck, not from the circuit
-  (doc/simulation.rst).
-- CI time: the clean-clone run took 71 minutes on eight cores, and no chain
-  bench stays under 25 CPU-minutes a corner. The wake-up bench is one run of
-  43 to 58 minutes a corner (doc/simulation.rst).
+  pair, which cut the dip by a third (doc/failures.rst). The largest excursion
+  after the release left in the wake-up bench at fast_hot is an I/Q antiphase
+  wander of the kind that the wake-up deck's trapezoidal integration shows
+  and gear does not (doc/simulation.rst).
+- CI time: the clean-clone run of 041de36 took 71 minutes on eight cores with
+  the cores to itself for most of it, and no chain bench stays under 25
+  CPU-minutes a corner. The wake-up bench is one run of 43 to 58 minutes a
+  corner there (doc/simulation.rst).
 - The blocker deck's integration was compared with the reference only on the
   first netlists, where it read the compression 0.33 dB low at typ, and the
   blocker runs no -17 dBm pair, so the compression_17dbm stretch row is not
