@@ -214,10 +214,9 @@ wake-up and power-down benches.
 
 Time of each bench at each corner, in minutes of ngspice's elapsed time of each
 one-thread run (supply and phases: one entry a mismatch sample), from the
-clean-clone CI run of commit 041de36 on 2026-12-20, which took 71 minutes on
-eight cores. For its first twenty minutes four to eight runs of another job shared the
-cores. ``make results`` prints the same table for the last ``signoff run``
-(``tools/bench_times.tcl``).
+clean-clone CI run of commit d1916c6 on 2026-12-21, which took 57 minutes on
+eight cores with no other job on them. ``make results`` prints the same table
+for the last ``signoff run`` (``tools/bench_times.tcl``).
 
 .. list-table::
    :header-rows: 1
@@ -228,53 +227,59 @@ cores. ``make results`` prints the same table for the last ``signoff run``
      - slow_hot
      - fast_hot
    * - wakeup
-     - 52.2
-     - 47.3
-     - 43.4
-     - 57.9
+     - 39.4
+     - 34.9
+     - 32.9
+     - 44.8
    * - blocker
-     - 29.8
-     - 26.2
-     - 25.6
-     - 31.3
+     - 22.0
+     - 17.7
+     - 17.0
+     - 22.5
    * - conversion
-     - 15.0
-     - 12.6
-     - 11.8
-     - 15.2
+     - 13.2
+     - 10.7
+     - 10.6
+     - 15.4
    * - supply
-     - 8.2 + 8.1 + 9.2
-     - 7.9 + 8.5 + 8.9
-     - 7.5 + 7.1 + 7.4
-     - 10.8 + 11.2 + 10.6
+     - 8.0 + 8.4 + 9.0
+     - 6.9 + 6.8 + 6.8
+     - 5.3 + 5.5 + 5.5
+     - 8.0 + 7.9 + 8.2
    * - powerdown
-     - 2.8
-     - 2.8
-     - 2.1
-     - 2.1
+     - 2.4
+     - 2.2
+     - 2.6
+     - 2.7
    * - phases (core)
-     - 1.1 + 1.4 + 1.2 + 1.3 + 1.2
-     - 1.1 + 1.2 + 1.1 + 1.1 + 0.9
-     - 1.0 + 1.1 + 1.1 + 1.1 + 0.9
-     - 0.9 + 0.8 + 0.6 + 0.6 + 0.6
+     - 0.7 + 0.6 + 0.7 + 0.6 + 0.7
+     - 0.7 + 0.7 + 0.6 + 0.6 + 0.6
+     - 0.6 + 0.6 + 0.6 + 0.5 + 0.6
+     - 0.6 + 0.5 + 0.5 + 0.5 + 0.5
    * - stability, noise, baseband
      - seconds
      - seconds
      - seconds
      - seconds
 
-The clean-clone CI run of commit 3c03e93 (2026-12-20 22:34, 87 minutes), with
-the 80/40 pF Cb split, shared the cores throughout with four runs of the
-thirty-sample supply job, so its times are longer and only a bound: wakeup
-65.7, 59.1, 57.7 and 72.4, blocker 39.1, 31.7, 34.1 and 40.7, conversion 19.3,
-17.2, 15.6 and 18.9 minutes at typ, slow_cold, slow_hot and fast_hot.
+The clean-clone CI run of commit 041de36 (2026-12-20, 71 minutes, on the first
+Cb split, with four to eight runs of another job on the cores for its first
+twenty minutes) read wakeup 52.2, 47.3, 43.4 and 57.9, blocker 29.8, 26.2,
+25.6 and 31.3 and conversion 15.0, 12.6, 11.8 and 15.2 minutes. The clean-clone
+CI run of commit 3c03e93 (2026-12-20 22:34, 87 minutes), with the 80/40 pF Cb
+split, shared the cores throughout with four runs of the thirty-sample supply
+job: wakeup 65.7, 59.1, 57.7 and 72.4, blocker 39.1, 31.7, 34.1 and 40.7,
+conversion 19.3, 17.2, 15.6 and 18.9 minutes at typ, slow_cold, slow_hot and
+fast_hot. The same decks thus vary by a factor of up to 1.6 with the load on
+the machine.
 
 The wake-up bench is the floor of a sign-off run: it is one one-thread run of
 3.25 us a corner and cannot be split, because its figures need the whole
 history from power-down, with the LO released 52 refclk counts after the
-synchroniser. The wake-up, blocker and supply benches each take more than
-25 CPU-minutes a corner, and the sign-off run more than the 60 minutes aimed
-at.
+synchroniser. In the run of d1916c6 the wake-up took 33 to 45 CPU-minutes a
+corner, over the 25 aimed at, the blocker 17 to 23 and the supply's three
+samples 16 to 25 together, and the sign-off run ended inside the 60 minutes
+aimed at only because it had the cores to itself.
 
 Runs outside CI
 ---------------

@@ -171,10 +171,10 @@ The chain works at every corner on the schematic. Open points beside
   after the release left in the wake-up bench at fast_hot is an I/Q antiphase
   wander of the kind that the wake-up deck's trapezoidal integration shows
   and gear does not (doc/simulation.rst).
-- CI time: the clean-clone run of 041de36 took 71 minutes on eight cores with
-  the cores to itself for most of it, and no chain bench stays under 25
-  CPU-minutes a corner. The wake-up bench is one run of 43 to 58 minutes a
-  corner there (doc/simulation.rst).
+- CI time: the clean-clone run of d1916c6 took 57 minutes on eight cores
+  with no other job on them, but the wake-up (33 to 45 minutes a corner) is
+  still over 25 CPU-minutes a corner; the same decks took up to 1.6 times as
+  long in runs that shared the cores (doc/simulation.rst).
 - The blocker deck's integration was compared with the reference only on the
   first netlists, where it read the compression 0.33 dB low at typ, and the
   blocker runs no -17 dBm pair, so the compression_17dbm stretch row is not
