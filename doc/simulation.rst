@@ -279,7 +279,7 @@ history from power-down, with the LO released 52 refclk counts after the
 synchroniser. In the run of d1916c6 the wake-up took 33 to 45 CPU-minutes a
 corner, over the 25 aimed at, the blocker 17 to 23 and the supply's three
 samples 16 to 25 together, and the sign-off run ended inside the 60 minutes
-aimed at only because it had the cores to itself.
+aimed at with the cores to itself; the runs that shared them did not.
 
 Runs outside CI
 ---------------

@@ -16,7 +16,8 @@ MIM = 57.68
 # capacitor (80 + 2 x 40 = 160 pF per node); the common mode sees the shunt
 # alone, and the lo release, which returns the channel charge of the three
 # switches that the hold kept on, dips the TIA input common mode by that
-# charge over four shunts: 80 pF keeps the dip near half of the 1% band.
+# charge over four shunts: 80 pF in place of 40 pF took the worst dip at
+# fast_hot from 0.77 to 0.51% of the level (design review, case 29).
 SHUNT_M = 16
 CROSS_M = 8
 RB_W, RB_L = 4, 7.434
