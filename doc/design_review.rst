@@ -352,3 +352,9 @@ from the runs named in the README and in the pages of doc/ that they cite.
        wander on their pessimistic side.
      - Row wakeup_order; the LO-start decks were run once outside the
        project's benches.
+   * - 31
+     - medium
+     - en high while vdd ramps: with no power-on reset, the state lo_en set,
+       tia_en clear holds (Icarus, 10 us), ready high, TIAs off.
+     - Port table: hold en low until vdd is up.
+     - None yet; sequencer_reset is pending.

@@ -87,7 +87,7 @@ lo_core at typ (6.24 mW at fast_hot).
 | rf_in | input | RF port, 50 ohm, AC coupled inside |
 | lo2x_p, lo2x_n | input | complementary rail-to-rail 2xLO, 1.85 to 1.92 GHz |
 | refclk | input | 26 MHz reference clock for the sequencer |
-| en | input | enable; low is power-down and resets the sequencer at once |
+| en | input | enable; low is power-down and resets the sequencer at once. Hold en low until vdd is up, because the sequencer has no power-on reset |
 | iref | input | 20 uA reference current, sunk by the bias block |
 | bb_ip, bb_in, bb_qp, bb_qn | output | differential I and Q baseband, common mode 0.6 V |
 | ready | output | high once the LO is released |
